@@ -49,7 +49,7 @@ xgnk GMN CALOB SN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.
 
 * reset shorts outputs and summing nodes pairwise
 xrso X1P X1N RSTO RSTOB VDD VSS tgate
-xrss SP SN RSTO VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrss SP RSTO SN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * wire
 cwsp SP VSS 20f

@@ -74,6 +74,17 @@ Supply current of the clock testbench
 Whole modulator
 ---------------
 
+Summing-node reset switch wired wrongly
+   The first whole-modulator runs at tt gave a ones-density error of -7.0 %FS
+   at both +25% and -50% of full scale, so the error was an offset of about
+   -42 mV referred to the input, and it grew with temperature (-27 %FS at
+   ff_hot). The integrator-1 step error, taken from the saved integrator
+   outputs clock by clock, was a constant -10.3 mV per clock. Removing the
+   reset switches from a copy of the deck removed the error. The NMOS that
+   shorts the summing nodes had its gate and source exchanged, so it tied one
+   summing node to the reset line through a device that was partly on. Its
+   terminals are now drain, gate RSTO, source.
+
 Repeated time points in the bitstream record
    ngspice's wrdata rounds two close time points to the same printed value, so
    the ones-density script refused the record as non-monotonic. The script now
