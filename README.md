@@ -58,7 +58,57 @@ yet) in ngspice, as printed by `signoff sim signoff/modulator.toml BENCH
 --corner CORNER` on this tree. No figure here comes from the model or from an
 extracted layout: the model and the OTA1 layout are not built yet.
 
-RESULTS_TABLE
+Whole modulator, trimmed by the DC rule (code 100000 found at every corner),
+256 clocks after 32 settling clocks:
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Ones-density error at +25% of full scale (mod_dc25) | within +-2 %FS | 0.00 | 0.00 | -0.78 | -2.34 (missed) |
+| Ones-density error at -50% of full scale (mod_dcm50) | within +-2 %FS | 0.78 | | | |
+| Supply power while converting (mod_dc25) | at most 500 uW at tt | 280 | 219 | 260 | 438 |
+
+At ff_hot the summing-node common mode of integrator 1 runs in a slow
+relaxation cycle of about 24 clocks between 0.04 and 0.68 V, which the
+small-signal common-mode bench does not show (design review R10). That row
+stays open in `signoff/pending`.
+
+First OTA (schematic, with the bias cell; rows with samples are the worst of
+16 fixed-seed mismatch samples):
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| DC gain (ota1_ac) | at least 60 dB | 68.9 | 67.8 | 64.9 | 64.6 |
+| Unity-gain frequency into its load (ota1_ac) | at least 15 MHz | 27.1 | 25.2 | 18.8 | 26.2 |
+| Phase margin (ota1_ac) | at least 55 deg | 73.4 | 80.4 | 79.3 | 66.2 |
+| CMFB loop phase margin, worse phase (ota1_cmfb) | at least 45 deg | 64.3 | 70.9 | 94.2 | 86.0 |
+| CMRR at 100 kHz, worst sample (ota1_cmrr) | at least 40 dB | 40.6 | | | |
+| Trim span below and above the reset code (trim_range) | at least 20 mV | 28.8, 27.8 | 22.7, 22.0 | 35.7, 34.5 | 43.7, 42.3 |
+| Trim step (trim_range) | | 0.90 mV | 0.71 mV | 1.11 mV | 1.37 mV |
+| Offset after trim, range over samples (ota1_trim) | within +-1 mV | -0.33 to 0.39 | -0.36 to 0.34 | -0.51 to 0.50 | -0.68 to 0.53 |
+| Offset after trim at input common mode -20 mV and +20 mV (ota1_trim) | | -0.41 to 0.42 | -0.51 to 0.39 | -0.52 to 0.52 | -0.71 to 0.62 |
+| Offset before trim, range (ota1_trim) | reported | -1.75 to 1.85 | -1.80 to 1.85 | -1.82 to 1.90 | -1.68 to 1.86 |
+| Drift of the trimmed offset, 0 to 105 C (ota1_drift) | reported | -7.7 to 8.1 uV/C | | | |
+
+Second OTA, bias and clocking (schematic):
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| OTA2 DC gain (ota2_ac) | at least 46 dB | 56.4 | 54.5 | 53.0 | 57.1 |
+| OTA2 phase margin (ota2_ac) | at least 55 deg | 80.1 | 82.7 | 80.4 | 77.5 |
+| OTA2 CMFB phase margin (ota2_cmfb) | at least 45 deg | 72.8 | 76.1 | 77.0 | 70.2 |
+| Bias settling after a 10 ns ramp (bias_startup) | at most 5 us | 0.77 | 1.05 | 1.02 | 0.76 |
+| Bias settling after a 100 us ramp (bias_startup) | at most 5 us | 0 | 0 | 0 | 0 |
+| Non-overlap gaps (nonoverlap) | 2 to 8 ns | 3.62 | 4.61 | 5.84 | 3.66 |
+| Early phase lead (nonoverlap) | at least 1 ns | 1.73 | 2.18 | 2.82 | 1.78 |
+| p2 window (nonoverlap) | at least 180 ns | 191.7 | 190.7 | 189.5 | 191.7 |
+| BS valid after CLK rises, 10 uV input (comparator) | at most 40 ns | 7.3 | 10.6 | 11.8 | 6.8 |
+| Comparator decision delay, 1 mV input (comparator) | | 7.1 ns | 9.8 ns | 11.4 ns | 6.7 ns |
+
+Noise of the first OTA, from `.noise` on the schematic at tt (an estimate,
+because ngspice has no periodic noise analysis): 17.4 nV/rtHz white at 1 MHz,
+3.5e-10 V2 of flicker noise from 20 Hz to 20 kHz, and about 1.4e-10 V2 of
+sampled white noise in band. Both miss their 1e-10 V2 budgets, and most of
+the flicker noise comes from the common-mode sinks.
 
 Open items, with their reasons, are in `signoff/pending`, which CI prints.
 The design failures met on the way are in `doc/design_notes.rst`, and the
@@ -104,4 +154,38 @@ wall time and the CPU total.
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the open items |
 | `doc/` | design review, design notes |
 
-CPU_TABLE
+## CPU time
+
+CPU seconds of one run of each bench on this machine (user time of `signoff
+sim` with one ngspice thread). Rows with samples give the time for all 16
+samples.
+
+| Bench | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| ota1_ac | 2 | 2 | 2 | 1 |
+| ota1_cmfb | 3 | 3 | 2 | 5 |
+| ota1_cmrr, 16 samples | 18 | | | |
+| trim_range | 7 | 8 | 6 | 8 |
+| ota1_trim, 16 samples | 18 | 23 | 21 | 20 |
+| ota1_drift, 16 samples | 17 | | | |
+| ota2_ac | 1 | 2 | 1 | 1 |
+| ota2_cmfb | 1 | 2 | 1 | 1 |
+| bias_startup, both ramps | 3 | 3 | 3 | 3 |
+| nonoverlap | 14 | 15 | 15 | 14 |
+| comparator | 64 | 64 | 59 | 58 |
+| mod_dc25 | 1332 | 1405 | 1284 | 1345 |
+| mod_dcm50 | 1341 | | | |
+
+A whole-modulator run (supply ramp, 32 clocks of reset, 289 counted and
+settling clocks) takes 21 to 23 CPU minutes, more than twice the 10 minutes
+that the plan allowed. The decks already save only CLK, RSTI, BS and the
+supply current, ramp the supply in 1 us and bound the time step (5 ns); the
+step is set by the switching edges, and a larger bound changed nothing. The
+clock counts of the rows are not shortened. A run at reltol = 1e-3 took 14
+minutes and gave the same 160 ones at tt, but the decks keep the project's
+1e-4.
+
+The whole of `.ci/run`, on a clean clone on this machine (8 cores), took
+1331 s of wall time and 112 CPU minutes, almost all of it in the five
+whole-modulator runs, which run side by side. On a 2-core machine the same
+work needs about an hour.
