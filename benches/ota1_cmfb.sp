@@ -72,16 +72,41 @@ cwirep outp vss 50f
 cwiren outn vss 50f
 .ends gate_probe
 
+* static common-mode return through ci1 in p1, gates driven together at vcmi1 plus ofs.
+* with floating summing nodes the loop gives back ci1/(ci1+cgate) of every output step,
+* so p1_return at or above 1 latches the summing nodes, which the ac loop above cannot see.
+.subckt cm_return vdd vss vcmsrc ofs outp outn
+xbias vdd vss vcmi1 vcmi2 ib1 ib1c ib2 bias
+xd2 ib2 ib2 vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+rcm vcmsrc vcm 50
+ebuf gbuf vss vcmi1 vss 1
+eofs g gbuf ofs vss 1
+xdut vdd vss g g outp outn xp xn cmg vcm ib1 ib1c ota1
+xdac vdd vss cmg xp xn vdd vss vss vss vss vss vss trimdac
+.ends cm_return
+
+* integrating capacitor alone, for the p1 divider
+.subckt ci_probe vss drive
+xci drive vss cap_cmim w=51.6u l=51.6u
+.ends ci_probe
+
 xa vdd 0 vcmsrc vrpsrc vrnsrc xap xan cm_loop open=0
 xb vdd 0 vcmsrc vrpsrc vrnsrc xbp xbn cm_loop open=1
 xc vdd 0 vcmsrc ocp gate_probe
+xd vdd 0 vcmsrc ofs rop ron cm_return
+xe 0 cidrv ci_probe
+vofs ofs 0 dc 0
+vci cidrv 0 dc 0 ac 1
 
 .control
-save xap xan xbp xbn v.xc.vg#branch
+save xap xan xbp xbn v.xc.vg#branch vci#branch rop ron
 let phase = 1
 let pm_worst = 180
 ac lin 1 1meg 1meg
 let cgate = imag(i(v.xc.vg))/(2*pi*1e6)/2
+let ci1 = -imag(i(vci))/(2*pi*1e6)
+let divider = ci1/(ci1 + cgate)
+set divider = "$&divider"
 alter c.xb.cdp = cgate
 alter c.xb.cdn = cgate
 while phase <= 2
@@ -124,5 +149,21 @@ while phase <= 2
   let phase = phase + 1
 end
 echo pm_deg = $&pm_worst
+
+* output common mode against gate common mode around vcmi1. p1_latch_mv is the
+* lowest gate offset at which the return reaches 1, 200 if none below +200 mV.
+dc vofs -0.15 0.2 0.005
+let ocm = (v(rop) + v(ron))/2
+let ret = $divider*deriv(ocm)
+meas dc p1_return find ret at=0
+let latch = 200
+let i = length(ret) - 1
+while i >= 0
+  if ret[i] ge 1
+    let latch = -150 + 5*i
+  end
+  let i = i - 1
+end
+echo p1_latch_mv = $&latch
 .endc
 .end

@@ -7,9 +7,9 @@ xm1n XN INN VSS VSS sg13_lv_nmos w=25u l=4u ng=4 ad=4.25p as=6.375p pd=26.36u ps
 * common-mode replica into the cmg diode, sinks return the common-mode current
 xm2p CMG INP VSS VSS sg13_lv_nmos w=12.5u l=4u ng=2 ad=2.125p as=4.25p pd=13.18u ps=26.36u $ half of xm1p
 xm2n CMG INN VSS VSS sg13_lv_nmos w=12.5u l=4u ng=2 ad=2.125p as=4.25p pd=13.18u ps=26.36u $ half of xm1n
-xm3 CMG CMG VDD VDD sg13_lv_pmos w=7.5u l=1.5u ad=2.55p as=2.55p pd=15.68u ps=15.68u $ short l for a fast cmg pole
-xm4p XP CMG VDD VDD sg13_lv_pmos w=9.34u l=1.5u ad=3.1756p as=3.1756p pd=19.36u ps=19.36u $ 1.245 x xm3, adds the dac share
-xm4n XN CMG VDD VDD sg13_lv_pmos w=9.34u l=1.5u ad=3.1756p as=3.1756p pd=19.36u ps=19.36u $ matches xm4p
+xm3 CMG CMG VDD VDD sg13_lv_pmos w=15u l=1.5u ad=5.1p as=5.1p pd=30.68u ps=30.68u $ low density, cmg near xp
+xm4p XP CMG VDD VDD sg13_lv_pmos w=19.5u l=1.5u ad=6.63p as=6.63p pd=39.68u ps=39.68u $ 1.3 x xm3, adds the dac share
+xm4n XN CMG VDD VDD sg13_lv_pmos w=19.5u l=1.5u ad=6.63p as=6.63p pd=39.68u ps=39.68u $ matches xm4p
 
 * output stage
 xm5p OUTP XP VDD VDD sg13_lv_pmos w=30u l=1u ng=3 ad=6.8p as=6.8p pd=41.36u ps=41.36u $ 40 ua for the second pole
@@ -30,6 +30,8 @@ xccn zn OUTN cap_cmim w=36.4u l=36.4u $ matches xccp
 * current-compared cmfb, the error current joins the replica current at CMG
 xr1p OUTP sense VSS rppd w=0.5u l=1000u $ 260 kohm, light load
 xr1n OUTN sense VSS rppd w=0.5u l=1000u $ matches xr1p
+xcsp OUTP sense cap_cmim w=14.14u l=14.14u $ 0.3 pf lead, cmfb phase
+xcsn OUTN sense cap_cmim w=14.14u l=14.14u $ matches xcsp
 xr2p VCM ref VSS rppd w=0.5u l=1000u $ reference pair
 xr2n VCM ref VSS rppd w=0.5u l=1000u $ matches xr2p
 xm10 sense sense VSS VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ sense diode

@@ -1,7 +1,7 @@
 .subckt trimdac VDD VSS CMG XP XN T5 T4 T3 T2 T1 T0 CAL
 
 * unit current from the pair common mode
-xm1 nref CMG VDD VDD sg13_lv_pmos w=0.9375u l=1.5u ad=0.3188p as=0.3188p pd=2.555u ps=2.555u $ 1/8 of the cmg diode
+xm1 nref CMG VDD VDD sg13_lv_pmos w=1.875u l=1.5u ad=0.6375p as=0.6375p pd=4.43u ps=4.43u $ 1/8 of the cmg diode
 xm2 nref nref VSS VSS sg13_lv_nmos w=14u l=10u ng=28 ad=2.38p as=2.55p pd=23.52u ps=25.2u $ 28 units
 
 * binary cells, a set bit sinks from XP

@@ -24,6 +24,45 @@ Start-up current
    A single W = 0.15 um, L = 10 um pull-up drew 0.6 to 0.9 uA after start-up.
    A stack of four devices gated by the NMOS bias line draws 27 to 136 nA.
 
+First OTA and trim DAC
+----------------------
+
+Systematic offset at the reset code
+   The first trim DAC built each binary bit as one wide device, and the
+   narrow-width effect broke the binary weighting, leaving 2.2 mV of offset at
+   code 100000. Every bit is now built from 0.5 um unit fingers.
+
+Common-mode loop unstable in p1
+   The small-signal ratio of the common-mode sinks ran about 14% below their
+   DC ratio, because they sit near the edge of saturation. That left net
+   positive common-mode feedback through Ci1 while the summing nodes float.
+   The sinks are now 1.245 times the replica diode, which also supplies the
+   trim DAC's share, and the CMFB mirror into CMG is weaker (times 3).
+
+Low DC gain
+   With a plain NMOS current sink under the output stage the gain was only
+   60 dB. The sink is cascoded from IBC, for 68.9 dB at tt.
+
+Trim step too large
+   The step was 1.02 mV at tt. A 28-unit reference diode in the DAC brings it
+   to 0.90 mV. The step still spreads from 0.71 mV (ss_cold) to 1.37 mV
+   (ff_hot), because the input-pair current follows the constant-gm bias and
+   moves 1.9 times over the corners.
+
+Direction of the CAL half step
+   With the half step pushing the same way as a higher code, the rule "keep
+   the bit while the offset is still positive" landed one code high, and the
+   trimmed offset at tt came out at 0.57 to 1.30 mV. The half unit now sinks
+   from XN, which raises the offset by half a step during the search, so the
+   search rounds. The residual is within half a step at every corner.
+
+Testbench artefacts
+   Reading the common-mode loop gain at the outputs picked up gate-drain
+   feedthrough and showed a false late peak, so ota1_cmfb reads the
+   driving-point impedance at XP and XN. A deck with four OTA copies did not
+   converge at its operating point, so the bench uses two loop copies and a
+   probe copy, with the same DC wiring in both phases.
+
 Second OTA
 ----------
 
@@ -84,6 +123,28 @@ Summing-node reset switch wired wrongly
    shorts the summing nodes had its gate and source exchanged, so it tied one
    summing node to the reset line through a device that was partly on. Its
    terminals are now drain, gate RSTO, source.
+
+Common-mode relaxation of integrator 1 at ff_hot
+   With the reset switch mended, the ones density was within 0.8 %FS at tt,
+   ss_cold and ss_hot, but -2.34 %FS at ff_hot. The saved summing nodes
+   showed their common mode running through a relaxation cycle of about 24
+   clocks, between 0.04 V and 0.68 V, against a VCMI1 of 0.31 V, and while it
+   was high the integrator steps were wrong by up to 0.18 V. In p1 the
+   summing nodes float and Ci1 returns about 0.78 of any output common-mode
+   change to the tail-less gates, so the operating point latches once the
+   slope of output over gate common mode exceeds about 1.3. A DC sweep with
+   the gates driven together gave a slope of 1.35 at ff_hot, rising to 4.8 at
+   60 mV above VCMI1. The replica diode xm3 sat 0.28 V below XP, so the
+   replica and the sinks saw different drain voltages and the sinks cancelled
+   too little of the input-pair current. The diode is now twice as wide, so
+   CMG sits near XP at every corner, and the sinks are 1.3 times the diode;
+   the slope is now -0.10 to 0.34 over the corners. The small-signal margin of
+   ota1_cmfb had hidden the fault (86 degrees at ff_hot), because the positive
+   return had cancelled most of the CMFB loop gain. With the return gone the
+   CMFB crossed over at 1.39 MHz with 34.9 degrees, and 0.3 pF of phase lead
+   across each CMFB sense resistor restores 53.6 degrees. ota1_cmfb now also
+   prints the static return through Ci1 (p1_return) and the gate offset at
+   which it reaches 1 (p1_latch_mv), and p1_return has a row of its own.
 
 Repeated time points in the bitstream record
    ngspice's wrdata rounds two close time points to the same printed value, so
