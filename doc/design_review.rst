@@ -30,7 +30,7 @@ yet, and the item is listed in ``signoff/pending``.
        node that carries common mode only. Input devices are 100 um2 per side.
      - ota1_cmrr, 16 samples at the trimmed code; offset_untrimmed in
        ota1_trim
-     - met, worst sample 40.6 dB at tt
+     - met, worst sample 41.9 dB at tt
    * - R2
      - The noise budget counted only OTA1's in-band noise. The summing node
        carries OTA1's thermal noise over the closed-loop bandwidth in p2, and
@@ -61,7 +61,7 @@ yet, and the item is listed in ``signoff/pending``.
        copied from the pair's own common-mode current, so the step follows
        gm1.
      - ota1_trim prints the residual at VCM -20 mV and +20 mV
-     - met at every corner (worst -0.71 mV)
+     - met at every corner (worst 0.67 mV)
    * - R5
      - Nine or ten whole-modulator transients overrun the CI time.
      - moderate
@@ -100,7 +100,7 @@ yet, and the item is listed in ``signoff/pending``.
      - Trim unit current from the pair's common-mode current, a half-step
        current during CAL so the search rounds.
      - trim_range, ota1_trim at every corner
-     - met: span at least 22.0 mV (ss_cold), residual within 0.68 mV
+     - met: span at least 23.0 mV (ss_cold), residual within 0.63 mV
    * - R10
      - Two inverting stages make the common-mode path through Ci1 positive
        feedback in p1. A testbench with the OTA gates held at VCMI1 never sees
@@ -109,8 +109,13 @@ yet, and the item is listed in ``signoff/pending``.
      - ota1_cmfb runs with Ci1, Cs1 and floating summing nodes in both
        phases, breaks the loop where the CMFB and input-pair currents join,
        and prints the worse phase.
-     - ota1_cmfb (row ota1_cmfb_pm)
-     - met, worst 64.3 degrees (p1, tt)
+     - ota1_cmfb (rows ota1_cmfb_pm and the own row ota1_cm_return);
+       mod_dc25 at ff_hot
+     - fixed: the first cut passed ota1_cmfb with 86 degrees at ff_hot, yet
+       its summing-node common mode ran a 24-clock relaxation cycle in the
+       whole modulator. The replica diode now matches the sinks, the return
+       through Ci1 is at most 0.26 at every corner, the CMFB margin is
+       53.6 degrees at ff_hot, and mod_dc25 meets its row there
    * - R11
      - After the clock has stopped for a long time with RSTI high, the
        summing nodes sit at a rail, and the first trial bits of a search are

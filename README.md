@@ -54,42 +54,41 @@ outputs.
 ## Results
 
 Every figure below comes from the transistor schematic (no block is drawn
-yet) in ngspice, as printed by `signoff sim signoff/modulator.toml BENCH
---corner CORNER` on this tree. No figure here comes from the model or from an
-extracted layout: the model and the OTA1 layout are not built yet.
+yet) in ngspice, from the `signoff run signoff/modulator.toml` of a `.ci/run`
+on a clean clone of this tree (its `build/signoff/modulator/spec/table.md`
+and the run logs). No figure here comes from the model or from an extracted
+layout: the model and the OTA1 layout are not built yet.
 
 Whole modulator, trimmed by the DC rule (code 100000 found at every corner),
 256 clocks after 32 settling clocks:
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Ones-density error at +25% of full scale (mod_dc25) | within +-2 %FS | 0.00 | 0.00 | -0.78 | -2.34 (missed) |
+| Ones-density error at +25% of full scale (mod_dc25) | within +-2 %FS | 0.00 | -0.78 | -0.78 | 0.00 |
 | Ones-density error at -50% of full scale (mod_dcm50) | within +-2 %FS | 0.78 | | | |
-| Supply power while converting (mod_dc25) | at most 500 uW at tt | 280 | 219 | 260 | 438 |
+| Supply power while converting (mod_dc25) | at most 500 uW at tt | 282 | 221 | 261 | 397 |
 
-At ff_hot the summing-node common mode of integrator 1 runs in a slow
-relaxation cycle of about 24 clocks between 0.04 and 0.68 V, which the
-small-signal common-mode bench does not show (design review R10). That row
-stays open in `signoff/pending`.
+One count in 256 is 0.78 %FS.
 
-First OTA (schematic, with the bias cell; rows with samples are the worst of
-16 fixed-seed mismatch samples):
+First OTA (rows with samples give the range over 16 fixed-seed mismatch
+samples, or the worst sample):
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| DC gain (ota1_ac) | at least 60 dB | 68.9 | 67.8 | 64.9 | 64.6 |
-| Unity-gain frequency into its load (ota1_ac) | at least 15 MHz | 27.1 | 25.2 | 18.8 | 26.2 |
-| Phase margin (ota1_ac) | at least 55 deg | 73.4 | 80.4 | 79.3 | 66.2 |
-| CMFB loop phase margin, worse phase (ota1_cmfb) | at least 45 deg | 64.3 | 70.9 | 94.2 | 86.0 |
-| CMRR at 100 kHz, worst sample (ota1_cmrr) | at least 40 dB | 40.6 | | | |
-| Trim span below and above the reset code (trim_range) | at least 20 mV | 28.8, 27.8 | 22.7, 22.0 | 35.7, 34.5 | 43.7, 42.3 |
-| Trim step (trim_range) | | 0.90 mV | 0.71 mV | 1.11 mV | 1.37 mV |
-| Offset after trim, range over samples (ota1_trim) | within +-1 mV | -0.33 to 0.39 | -0.36 to 0.34 | -0.51 to 0.50 | -0.68 to 0.53 |
-| Offset after trim at input common mode -20 mV and +20 mV (ota1_trim) | | -0.41 to 0.42 | -0.51 to 0.39 | -0.52 to 0.52 | -0.71 to 0.62 |
-| Offset before trim, range (ota1_trim) | reported | -1.75 to 1.85 | -1.80 to 1.85 | -1.82 to 1.90 | -1.68 to 1.86 |
-| Drift of the trimmed offset, 0 to 105 C (ota1_drift) | reported | -7.7 to 8.1 uV/C | | | |
+| DC gain (ota1_ac) | at least 60 dB | 68.6 | 67.0 | 65.3 | 67.8 |
+| Unity-gain frequency into its load (ota1_ac) | at least 15 MHz | 24.8 | 22.7 | 17.6 | 24.9 |
+| Phase margin (ota1_ac) | at least 55 deg | 69.7 | 77.0 | 74.8 | 61.6 |
+| CMFB loop phase margin, worse phase (ota1_cmfb) | at least 45 deg | 75.0 | 86.7 | 78.5 | 53.6 |
+| Common-mode return through Ci1 in p1 (ota1_cmfb) | at most 0.5, latches at 1 | 0.10 | 0.26 | -0.09 | -0.15 |
+| CMRR at 100 kHz, worst sample (ota1_cmrr) | at least 40 dB | 41.9 | | | |
+| Trim span below and above the reset code (trim_range) | at least 20 mV | 29.3, 28.3 | 23.7, 23.0 | 36.1, 34.9 | 42.9, 41.6 |
+| Trim step (trim_range) | | 0.91 mV | 0.74 mV | 1.13 mV | 1.34 mV |
+| Offset after trim (ota1_trim) | within +-1 mV | -0.45 to 0.46 | -0.36 to 0.39 | -0.54 to 0.58 | -0.56 to 0.63 |
+| Offset after trim at input common mode -20 mV and +20 mV (ota1_trim) | | -0.46 to 0.48 | -0.52 to 0.45 | -0.55 to 0.60 | -0.60 to 0.67 |
+| Offset before trim (ota1_trim) | reported | -1.82 to 1.82 | -1.86 to 1.82 | -1.87 to 1.86 | -1.78 to 1.84 |
+| Drift of the trimmed offset, 0 to 105 C (ota1_drift) | reported | -7.4 to 7.6 uV/C | | | |
 
-Second OTA, bias and clocking (schematic):
+Second OTA, bias and clocking:
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -102,13 +101,17 @@ Second OTA, bias and clocking (schematic):
 | Early phase lead (nonoverlap) | at least 1 ns | 1.73 | 2.18 | 2.82 | 1.78 |
 | p2 window (nonoverlap) | at least 180 ns | 191.7 | 190.7 | 189.5 | 191.7 |
 | BS valid after CLK rises, 10 uV input (comparator) | at most 40 ns | 7.3 | 10.6 | 11.8 | 6.8 |
-| Comparator decision delay, 1 mV input (comparator) | | 7.1 ns | 9.8 ns | 11.4 ns | 6.7 ns |
+| Comparator decision delay, 1 mV input (comparator, `make comparator`) | | 7.1 ns | 9.8 ns | 11.4 ns | 6.7 ns |
 
-Noise of the first OTA, from `.noise` on the schematic at tt (an estimate,
-because ngspice has no periodic noise analysis): 17.4 nV/rtHz white at 1 MHz,
-3.5e-10 V2 of flicker noise from 20 Hz to 20 kHz, and about 1.4e-10 V2 of
-sampled white noise in band. Both miss their 1e-10 V2 budgets, and most of
-the flicker noise comes from the common-mode sinks.
+The 1 mV decision delay comes from `signoff sim` of the comparator testbench;
+the rest of this table comes from the CI run.
+
+Noise of the first OTA, from `.noise` on the schematic at tt before the last
+change to its common-mode sinks (an estimate, because ngspice has no periodic
+noise analysis): 17.4 nV/rtHz white at 1 MHz, 3.5e-10 V2 of flicker noise
+from 20 Hz to 20 kHz, and about 1.4e-10 V2 of sampled white noise in band.
+Both miss their 1e-10 V2 budgets, and most of the flicker noise comes from
+the common-mode sinks.
 
 Open items, with their reasons, are in `signoff/pending`, which CI prints.
 The design failures met on the way are in `doc/design_notes.rst`, and the
@@ -163,9 +166,9 @@ samples.
 | Bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | ota1_ac | 2 | 2 | 2 | 1 |
-| ota1_cmfb | 3 | 3 | 2 | 5 |
-| ota1_cmrr, 16 samples | 18 | | | |
-| trim_range | 7 | 8 | 6 | 8 |
+| ota1_cmfb | 4 | 4 | 3 | 8 |
+| ota1_cmrr, 16 samples | 15 | | | |
+| trim_range | 6 | 11 | 4 | 6 |
 | ota1_trim, 16 samples | 18 | 23 | 21 | 20 |
 | ota1_drift, 16 samples | 17 | | | |
 | ota2_ac | 1 | 2 | 1 | 1 |
@@ -176,16 +179,19 @@ samples.
 | mod_dc25 | 1332 | 1405 | 1284 | 1345 |
 | mod_dcm50 | 1341 | | | |
 
-A whole-modulator run (supply ramp, 32 clocks of reset, 289 counted and
+The whole-modulator times were taken on the revision before the last change
+to OTA1's common-mode sinks; the CI run of the current circuit took 119 CPU
+minutes in all, against 112 for that revision. A
+whole-modulator run (supply ramp, 32 clocks of reset, 289 counted and
 settling clocks) takes 21 to 23 CPU minutes, more than twice the 10 minutes
-that the plan allowed. The decks already save only CLK, RSTI, BS and the
-supply current, ramp the supply in 1 us and bound the time step (5 ns); the
+that the plan allowed. The decks already save only CLK, RSTI, BS, the
+supply current and the two outputs that the DC trim rule reads, ramp the supply in 1 us and bound the time step (5 ns); the
 step is set by the switching edges, and a larger bound changed nothing. The
-clock counts of the rows are not shortened. A run at reltol = 1e-3 took 14
-minutes and gave the same 160 ones at tt, but the decks keep the project's
+clock counts of the rows are not shortened. On that revision a run at reltol = 1e-3
+took 14 minutes and gave the same 160 ones at tt, but the decks keep the project's
 1e-4.
 
 The whole of `.ci/run`, on a clean clone on this machine (8 cores), took
-1331 s of wall time and 112 CPU minutes, almost all of it in the five
+1408 s of wall time and 119 CPU minutes, almost all of it in the five
 whole-modulator runs, which run side by side. On a 2-core machine the same
 work needs about an hour.
