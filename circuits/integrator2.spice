@@ -8,7 +8,7 @@ xcap1 AP TP cap_cmim w=11.494u l=11.494u
 xcap2 AP TP cap_cmim w=11.494u l=11.494u
 xcan1 AN TN cap_cmim w=11.494u l=11.494u
 xcan2 AN TN cap_cmim w=11.494u l=11.494u
-xapx X1P AP P1 P1B VDD VSS tgate wn=2u wp=4u
+xapx X1P AP P1 P1B VDD VSS tgate wn=2u wp=4u $ about 10 kohm with 0.4 pF, 4 ns
 xanx X1N AN P1 P1B VDD VSS tgate wn=2u wp=4u
 xapc VCM AP P2 P2B VDD VSS tgate wn=2u wp=4u
 xanc VCM AN P2 P2B VDD VSS tgate wn=2u wp=4u
@@ -20,7 +20,7 @@ xtns TN SP P2E P2EB VDD VSS tgate wn=2u wp=4u
 * dac path, 0.2 pF: vcm in p1, reference chosen by y in p2
 xcbp BP UP cap_cmim w=11.494u l=11.494u
 xcbn BN UN cap_cmim w=11.494u l=11.494u
-xbpc VCM BP P1 P1B VDD VSS tgate wn=1u wp=2u
+xbpc VCM BP P1 P1B VDD VSS tgate wn=1u wp=2u $ half size for half the capacitor
 xbnc VCM BN P1 P1B VDD VSS tgate wn=1u wp=2u
 xbpp VREFP BP DP DPB VDD VSS tgate wn=1u wp=2u
 xbpn VREFN BP DN DNB VDD VSS tgate wn=1u wp=2u
