@@ -38,19 +38,6 @@ outputs.
         VREFP VREFN VCM   bias: VCMI1, VCMI2, 5 uA lines
 ```
 
-## Ports
-
-| Pin | Direction | Use |
-|---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V |
-| CLK | input | 2.56 MHz, 50% duty |
-| VIP, VIN | input | differential input, common mode VCM +-20 mV |
-| VREFP, VREFN, VCM | input | 0.9, 0.3 and 0.6 V from the bench |
-| T5 to T0 | input | trim code TRIM[5:0], reset code 100000 |
-| CAL | input | high during the trim search |
-| RSTI | input | high resets both integrators |
-| BS | output | bitstream, 1 for a positive decision |
-
 ## Results
 
 Every figure below comes from the transistor schematic (no block is drawn
@@ -116,6 +103,19 @@ the common-mode sinks.
 Open items, with their reasons, are in `signoff/pending`, which CI prints.
 The design failures met on the way are in `doc/design_notes.rst`, and the
 review of the plan is in `doc/design_review.rst`.
+
+## Ports
+
+| Pin | Direction | Use |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| CLK | input | 2.56 MHz, 50% duty |
+| VIP, VIN | input | differential input, common mode VCM +-20 mV |
+| VREFP, VREFN, VCM | input | 0.9, 0.3 and 0.6 V from the bench |
+| T5 to T0 | input | trim code TRIM[5:0], reset code 100000 |
+| CAL | input | high during the trim search |
+| RSTI | input | high resets both integrators |
+| BS | output | bitstream, 1 for a positive decision |
 
 ## Use
 
