@@ -180,8 +180,8 @@ samples.
 | mod_dcm50 | 1341 | | | |
 
 The whole-modulator times were taken on the revision before the last change
-to OTA1's common-mode sinks; the CI run of the current circuit took 119 CPU
-minutes in all, against 112 for that revision. A
+to OTA1's common-mode sinks; the CI runs of the current circuit took 119 and
+138 CPU minutes in all, against 112 for that revision. A
 whole-modulator run (supply ramp, 32 clocks of reset, 289 counted and
 settling clocks) takes 21 to 23 CPU minutes, more than twice the 10 minutes
 that the plan allowed. The decks already save only CLK, RSTI, BS, the
@@ -192,6 +192,7 @@ took 14 minutes and gave the same 160 ones at tt, but the decks keep the project
 1e-4.
 
 The whole of `.ci/run`, on a clean clone on this machine (8 cores), took
-1408 s of wall time and 119 CPU minutes, almost all of it in the five
+1408 s of wall time and 119 CPU minutes in one run and 1673 s and 138 CPU
+minutes in the next, with the same figures, almost all of it in the five
 whole-modulator runs, which run side by side. On a 2-core machine the same
 work needs about an hour.
