@@ -1,7 +1,7 @@
 CONFIG := signoff/modulator.toml
 PYTHON ?= python3
 
-.PHONY: all run test signoff comparator crossings clean
+.PHONY: all run test signoff comparator clean
 
 all: test
 

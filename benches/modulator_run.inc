@@ -50,7 +50,7 @@ rt0 t0pin t0 1k
 
 * dc trim rule on a copy of bias, ota1 and trimdac with shorted inputs and cal
 * high; the copy is powered only at the operating point, so it is dead in the
-* transient. The rows run without mismatch, so it has the modulator's offset.
+* transient. the rows run without mismatch, so it has the offset of the modulator.
 vfdd fvdd 0 pwl(0 {vdd} 1n 0)
 vfcm fvcmpin 0 pwl(0 {vcm} 1n 0)
 rfcm fvcmpin fvcm 50
