@@ -17,7 +17,7 @@ xrnn VREFN BN DP DPB VDD VSS tgate
 xrnp VREFP BN DN DNB VDD VSS tgate
 
 * top plates near vcmi1 (about 0.3 V), so nmos alone; they open first
-xtpc TP P1E VCMI1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ under 1 kohm, 1 pF settles in ns
+xtpc TP P1E VCMI1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about 2.1 kohm at ss_cold, 1 pF settles in a few ns
 xtnc TN P1E VCMI1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtps TP P2E SN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtns TN P2E SP VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

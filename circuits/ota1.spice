@@ -28,9 +28,9 @@ xccp zp OUTP cap_cmim w=36.4u l=36.4u $ 2 pf, sets sampled noise
 xccn zn OUTN cap_cmim w=36.4u l=36.4u $ matches xccp
 
 * current-compared cmfb, the error current joins the replica current at CMG
-xr1p OUTP sense VSS rppd w=0.5u l=1000u $ 260 kohm, light load
+xr1p OUTP sense VSS rppd w=0.5u l=1000u $ 2000 squares, about 508 kohm, drawn as ten 100 um segments
 xr1n OUTN sense VSS rppd w=0.5u l=1000u $ matches xr1p
-xcsp OUTP sense cap_cmim w=14.14u l=14.14u $ 0.3 pf lead, cmfb phase
+xcsp OUTP sense cap_cmim w=14.14u l=14.14u $ 0.3 pf, lead zero near 1 mhz for cmfb phase
 xcsn OUTN sense cap_cmim w=14.14u l=14.14u $ matches xcsp
 xr2p VCM ref VSS rppd w=0.5u l=1000u $ reference pair
 xr2n VCM ref VSS rppd w=0.5u l=1000u $ matches xr2p
@@ -41,8 +41,4 @@ xm13 flip ref VSS VSS sg13_lv_nmos w=6u l=4u ad=2.04p as=2.04p pd=12.68u ps=12.6
 xm14 flip flip VDD VDD sg13_lv_pmos w=3u l=2u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ reference flip
 xm15 CMG flip VDD VDD sg13_lv_pmos w=3u l=2u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ matches xm14
 
-* wire
-cwcmg CMG VSS 20f
-cwxp XP VSS 10f
-cwxn XN VSS 10f
 .ends ota1
