@@ -21,10 +21,12 @@ vt0 t0 0 0
 * ota2 bias input
 xd2 ib2 ib2 0 0 sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* drive at vcmi1 + dcm; the servo nulls the output offset below 1 hz and is open in the sweep
+* drive at vcmi1 + dcm; the servo sets the differential output to vodm below 1 hz
+* and is open in the sweep
 vshift shift 0 {dcm}
 vac drive 0 dc 0 ac 1
-eerr err 0 outp outn 1
+vodm odm 0 0
+eerr err 0 value={v(outp) - v(outn) - v(odm)}
 rservo err hold 1meg
 cservo hold 0 1
 esp inpsrc 0 value={v(vcmi1) + v(shift) + v(drive)/2 - v(hold)/2}
@@ -48,5 +50,19 @@ let ugf_mhz = ugf_hz/1e6
 let pm_deg = 180 + phase_deg
 echo ugf_mhz = $&ugf_mhz
 echo pm_deg = $&pm_deg
+
+* gain at the integrator's peak swing, +-0.41 v differential
+alter vodm dc = 0.41
+ac lin 1 10 10
+let swing_pos = db(v(outp) - v(outn))
+set swing_pos = "$&swing_pos"
+alter vodm dc = -0.41
+ac lin 1 10 10
+let swing_neg = db(v(outp) - v(outn))
+let gain_swing_db = $swing_pos
+if swing_neg < gain_swing_db
+  let gain_swing_db = swing_neg
+end
+echo gain_swing_db = $&gain_swing_db
 .endc
 .end

@@ -63,6 +63,83 @@ Testbench artefacts
    converge at its operating point, so the bench uses two loop copies and a
    probe copy, with the same DC wiring in both phases.
 
+First OTA noise
+---------------
+
+Noise of the first build
+   ``ota1_noise`` (``.noise`` on OTA1 in its integrating load, an estimate,
+   because ngspice has no periodic noise analysis) gives 2.7e-10 V2 of flicker
+   noise in band at tt and 4.3e-10 V2 at ff_hot, and 1.0e-10 to 1.3e-10 V2 of
+   sampled white noise, against the 0.7e-10 and 0.8e-10 V2 that the loop leaves
+   OTA1. Nearly all of it comes from the common-mode sinks xm4p and xm4n. They
+   are small (29 um2), carry the whole pair current, and have about 0.8 of the
+   input pair's transconductance, so their thermal noise also doubles the white
+   density of the pair alone. Four attempts to quiet them were made on the
+   schematic and are listed below. None met every first-OTA row at every
+   corner, so the rows ``ota1_flicker`` and ``ota1_sampled`` stay open, and OTA1
+   was drawn as it stands. The netlists of attempts 2 to 4 are kept in
+   ``doc/attempts``. The figures of the attempts come from a scratch copy of
+   the ota1_ac and ota1_cmfb testbenches with nominal Ci1 and Cs1 in the noise
+   formula, so they can differ from ``ota1_noise`` by a few percent.
+
+Attempt 1, degenerated sinks
+   The replica diode and the sinks were made larger (L = 4 um) and given rppd
+   source degeneration of about 0.12 V, and the input pair was made twice as
+   wide (L = 3 um) so that its current fell by a third at the same gm. Flicker
+   fell to 0.32e-10 V2 at tt and 0.43e-10 V2 at ff_hot, and the sampled noise
+   to 0.71e-10 and 0.90e-10 V2. The common-mode loop broke: the degenerated
+   diode left CMG a high-impedance node that swung 3 mV per mV of input common
+   mode, the replica pair lost 9% of its incremental current to its own output
+   conductance, the static return through Ci1 rose to 2.2 to 3.8 at the sink ratio
+   nearest balance (1.2), and the CMFB loop had no phase margin. The netlist of this attempt was not kept.
+
+Attempt 2, cascoded pair and replica
+   NMOS cascodes gated from IBC were put on the input pair and on the replica,
+   so that both see the same drain voltage, and the CMFB mirror into CMG was
+   made three times stronger. The return fell to 0.44 to 0.62, but the CMFB
+   margin was 7 to 30 degrees, because the large, degenerated CMG node now
+   holds a pole inside the CMFB loop. Flicker was 0.70e-10 to 1.08e-10 V2 and
+   sampled noise 0.62e-10 to 0.90e-10 V2.
+
+Attempt 3, CMFB at the replica cascode
+   The CMFB current was injected at the source of the replica cascode, which
+   barely moves, and the sink ratio was set to 1.22. The return came to -0.20
+   to 0.23 and the margin in p2 to 64 to 79 degrees, but in p1 it was 53 to
+   62 degrees, and only 16 degrees at ff_hot. Flicker (0.70e-10 to 1.08e-10 V2) and sampled noise
+   (0.62e-10 to 0.90e-10 V2) were still over at the hot corners, and the
+   unity-gain frequency at ss_hot was 15.6 MHz, with no room for the input
+   common mode at VCMI1 - 20 mV.
+
+Attempt 4, larger Miller capacitor
+   The Miller capacitors went to 2.4 pF with 1.35 times the pair current,
+   the zero resistor to 14 um, the sinks to L = 2 um with 0.10 V of
+   degeneration at tt, and the CMFB to six times the sense current. Both noise
+   figures were met at every corner (flicker 0.41e-10 to 0.66e-10 V2, sampled
+   0.36e-10 to 0.52e-10 V2), and the return was 0.15 to 0.19 at tt and
+   ss_cold. At the hot corners the diode's gate-source voltage pushed CMG down
+   to 0.29 V, the replica cascode was left with about 20 mV across it at ss_hot, the
+   return rose to 1.4 to 2.4, the CMFB margin fell to 0 to 15 degrees, and the
+   unity-gain frequency at ss_hot was 14.6 MHz.
+
+What the attempts show
+   In p1 the summing nodes float and Ci1 returns about 0.78 of any output
+   common-mode change to the gates. The pair's common-mode current reaches XP
+   at once, while the cancelling sink current comes through CMG with the pole
+   gm3/C_CMG. A small model of that loop, with the Miller capacitor as the
+   common-mode integrator, has the characteristic equation
+   Cc s^2 + (Cc p - 0.78 gm1 + Gcmfb) s + Gcmfb p = 0, so it is stable only
+   while the CMG pole p lies above about 0.8 gm1/(2 pi Cc), about 16 MHz here.
+   The flicker of the sinks referred to the input grows as k gm3^2/(gm1^2 A3),
+   with gm3 the diode's effective transconductance and A3 its area, and the
+   pole bound caps A3 at about gm3 Cc/(0.8 gm1 Cox). Together they leave a
+   flicker floor that falls only as 1/((gm/ID)1 (VR + 1/(gm/ID)3) Cc), with
+   VR the degeneration drop. The noise rows therefore need a larger Miller
+   capacitor with gm1 scaled, degeneration of 0.15 to 0.2 V, and a diode
+   whose source-drain voltage equals the sinks' at every corner, so that the
+   sink ratio, which holds the return near zero, does not move with the
+   output stage's gate-source voltage. That last condition is what attempt 4
+   missed at the hot corners, and it sets the headroom at 1.08 V.
+
 Second OTA
 ----------
 

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation,
 with small loop models and no circuit simulation. A second reading of the plan
-later added R10 to R13. Each finding below is stated as a failing case, with
+later added R10 to R13, a review of the first transistor build added R14 to
+R19, and a review of the revised plan added R20 to R24. Each finding below is stated as a failing case, with
 its severity, the change made to the plan or circuit, the run that covers it,
 and where it stands on the current transistor schematic. "Not built" means the
 part that carries the fix (model, trim search logic, layout) does not exist
@@ -40,9 +41,8 @@ yet, and the item is listed in ``signoff/pending``.
      - 2 pF Miller capacitors, budgets of 1e-10 V2 each for sampled thermal
        and in-band flicker noise, OTA2 gain of at least 46 dB at every corner.
      - model_sine at every corner; ota2_ac gain (own row ota2_gain)
-     - open: OTA2 gain met at every corner; OTA1 noise estimates miss both
-       budgets (flicker 3.5e-10 V2, sampled white 1.4e-10 V2 at tt); the
-       model is not built
+     - open: OTA2 gain met at every corner; OTA1 noise misses both budgets
+       (R14); the model is not built
    * - R3
      - The trim agreement compared a noisy, offset model search with a
        noiseless DC sweep, which disagrees in 11 to 50% of seed sets with no
@@ -145,3 +145,90 @@ yet, and the item is listed in ``signoff/pending``.
      - open: an ideal-loop scan (five tones, b2 from 0.2 to 0.3, notch at
        11.8 to 15.5 kHz) found no better set; worst tone 72.9 dB for the
        current loop
+   * - R14
+     - OTA1's common-mode sinks carry the whole pair current with about 0.8 of
+       its transconductance in 29 um2, so OTA1 adds 4.3e-10 V2 of flicker and
+       1.3e-10 V2 of sampled white noise in band at ff_hot, and model SNDR
+       falls to about 71.7 dB.
+     - serious
+     - Budgets of 0.7e-10 V2 flicker and 0.8e-10 V2 sampled noise at every
+       corner, as rows of the project's own; quiet sinks before OTA1 is drawn.
+     - ota1_noise at every corner (own rows ota1_flicker, ota1_sampled)
+     - open: four recorded attempts (design notes, First OTA noise) met the
+       noise only by breaking the common-mode loop in p1; OTA1 was drawn as
+       it stands, and ota1_noise gives 2.4e-10 to 4.6e-10 V2 of flicker and
+       0.96e-10 to 1.32e-10 V2 sampled on the extracted OTA1
+   * - R15, R23
+     - The trim step spreads from 0.74 mV (ss_cold) to 1.34 mV (ff_hot), a
+       ratio of 1.81, so the residual reaches 0.79 mV over 64 samples at
+       ff_hot, and a uniform rescale would leave 19 mV of span at ss_cold.
+     - moderate
+     - The unit current must follow gm1 over temperature more closely than
+       the pair current does; step at most 1.1 mV with 20 mV of span at
+       ss_cold.
+     - trim_range at every corner (own row trim_step)
+     - open, not attempted: the step follows the input pair's gm/ID, which
+       the noise repair of R14 changes, so it waits for that repair
+   * - R16
+     - OTA1's cascoded output sink leaves saturation below about 0.45 V at
+       the hot corners, and gain at the x1 peak of +-0.41 V differential was
+       never measured.
+     - moderate
+     - ota1_ac prints the gain at +-0.41 V differential output, held to
+       60 dB.
+     - ota1_ac (own row ota1_gain_swing)
+     - met on the extracted OTA1: 61.0 dB at ss_hot, 64.1 to 67.5 dB
+       elsewhere; the floor itself was not lowered
+   * - R17
+     - OTA1's output common mode sits up to 79 mV above VCM over 16 samples
+       at ss_cold, because the CMFB's DC gain is about 12 uA/V.
+     - moderate
+     - More CMFB gain, keeping its margin and the p1 return.
+     - ota1_ac over 16 samples (own row ota1_ocm, within +-30 mV)
+     - open, listed with its figure: the stronger CMFB was tried only inside
+       the noise attempts of R14
+   * - R18, R20
+     - A whole-modulator run takes 21 to 33 CPU-min, 90 of its 435
+       transistors being an idle copy for the DC trim rule, and nine such runs
+       would not fit CI.
+     - serious
+     - mod_dc25 and mod_dcm50 are command benches: the DC trim rule on bias,
+       OTA1 and the trim DAC at operating points, then the transient with the
+       code found; the transient's tolerance is chosen side by side at every
+       corner.
+     - README CPU table; CI wall and CPU time
+     - see the README, CPU time
+   * - R19
+     - Two comments carried wrong figures (CMFB sense resistors 260 kOhm
+       instead of about 508 kOhm, top-plate switches under 1 kOhm instead of
+       about 2.1 kOhm at ss_cold).
+     - moderate
+     - Comments corrected; the sense resistors stay rppd and are drawn as
+       ten straight 100 um segments each.
+     - reading; ota1_cmfb
+     - fixed
+   * - R21
+     - OTA1's noise allowance depends on the worst tone's quantization
+       figure, and kT/C taken from the nominal 1 pF is 0.05 dB optimistic.
+     - serious
+     - Allowance of 1.5e-10 V2 in all; capacitor values at each corner come
+       from a simulation.
+     - ota1_noise (it measures Ci1 and Cs1 at the corner); model_sine
+     - open with R14; the model is not built
+   * - R22
+     - A layout fault that moves a finger out of the common centroid fails
+       nothing.
+     - moderate
+     - The planted layout faults are a tie row left out (LU.b, caught by
+       DRC) and a finger's drain strapped to the other output (caught by
+       LVS).
+     - faults ota1_tie_row and ota1_drain_swap in the OTA1 configuration
+     - built, both caught
+   * - R24
+     - A spectrum script that printed the last tone, a lag script without
+       sign tests and an untested noise integral would pass their tests.
+     - moderate
+     - Every measurement script gets all four kinds of test.
+     - the scripts' own tests in make test
+     - built for the noise figures (known density against the sampled-noise
+       formula); the spectrum and lag scripts come with the model
