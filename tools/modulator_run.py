@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+"""Whole-modulator bench: DC trim search, transient at the code found, ones density."""
+
+import argparse
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import density
+
+BENCHES = pathlib.Path(__file__).resolve().parents[1] / "benches"
+
+# ngspice -b exits 0 after most failures inside .control, so its log is read too
+FAILURES = re.compile(r"^\s*error\b|\berror:|simulation\(s\) aborted|timestep too small", re.IGNORECASE | re.MULTILINE)
+
+
+class RunError(Exception):
+    pass
+
+
+def figure(text, name):
+    values = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(.*?)\s*$", text, re.MULTILINE)
+    if len(values) != 1:
+        raise RunError(f"expected one line '{name} = number', found {len(values)}")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise RunError(f"{name} is not a number: {values[0][:40]!r}")
+    if not math.isfinite(value):
+        raise RunError(f"{name} is {values[0]}")
+    return value
+
+
+def trim_code(text):
+    value = figure(text, "trim_code")
+    if value != round(value) or not 0 <= value <= 63:
+        raise RunError(f"trim_code {value:g} is not a 6-bit code")
+    return int(round(value))
+
+
+def code_params(code):
+    return " ".join(f"b{bit}={(code >> bit) & 1}" for bit in range(5, -1, -1))
+
+
+def simulate(deck, text):
+    deck.write_text(text)
+    log = deck.with_suffix(".log")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    if result.returncode != 0:
+        raise RunError(f"ngspice exited with {result.returncode} on {deck.name}, see {log}")
+    failure = FAILURES.search(output)
+    if failure:
+        line = output[output.rfind("\n", 0, failure.start()) + 1:].split("\n", 1)[0]
+        raise RunError(f"{deck.name}: {line.strip()[:80]}, see {log}")
+    return output
+
+
+def run(share, header, netlist, folder):
+    figures = {}
+    includes = f".include {header}\n.include {netlist}\n"
+
+    trim = simulate(folder / "trim.sp", (
+        "modulator trim search on bias, ota1 and trimdac\n"
+        + includes
+        + f".include {BENCHES / 'modulator_trim.inc'}\n"
+        ".end\n"))
+    code = trim_code(trim)
+    figures["trim_code"] = code
+
+    (folder / "bs.txt").unlink(missing_ok=True)
+    transient = simulate(folder / "transient.sp", (
+        f"whole modulator at {share:+g} of full scale\n"
+        + includes
+        + f".param share={share:.6g}\n"
+        f".param {code_params(code)}\n"
+        f".include {BENCHES / 'modulator_run.inc'}\n"
+        ".end\n"))
+    figures["power_uw"] = figure(transient, "power_uw")
+
+    try:
+        figures.update(density.measure(density.read_table(folder / "bs.txt"), 32, 256, share))
+    except density.MeasureError as error:
+        raise RunError(str(error))
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--share", type=float, required=True, help="input as a share of full scale, -1 to 1")
+    args = parser.parse_args(argv)
+    if not -1 <= args.share <= 1:
+        parser.error("--share lies in -1 to 1")
+    try:
+        paths = [os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")]
+    except KeyError as missing:
+        print(f"error: {missing.args[0]} is not set; run this from signoff", file=sys.stderr)
+        return 1
+    header, netlist, folder = (pathlib.Path(path).resolve() for path in paths)
+    try:
+        return run(args.share, header, netlist, folder)
+    except RunError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
