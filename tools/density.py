@@ -10,30 +10,11 @@ after the comparator has evaluated. The first clocks are discarded as settling.
 import argparse
 import sys
 
-
-class MeasureError(Exception):
-    pass
+from wrdata import MeasureError, read_rows
 
 
 def read_table(path):
-    rows = []
-    try:
-        with open(path) as handle:
-            for number, line in enumerate(handle, 1):
-                words = line.split()
-                if not words:
-                    continue
-                try:
-                    values = [float(word) for word in words]
-                except ValueError:
-                    if number == 1:
-                        continue
-                    raise MeasureError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}")
-                if len(values) != 4:
-                    raise MeasureError(f"{path}:{number}: expected time, clk, rsti, bs; found {len(values)} columns")
-                rows.append(values)
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    rows = read_rows(path, ("time", "clk", "rsti", "bs"))
     if len(rows) < 2:
         raise MeasureError(f"{path} holds no waveform")
     kept = [rows[0]]

@@ -14,39 +14,22 @@ import math
 import re
 import sys
 
+from wrdata import MeasureError, read_rows
+
 OSR = 64
 BAND = (20.0, 20e3)
 FIT = (200e3, 2e6)
 
 
-class MeasureError(Exception):
-    pass
-
-
 def read_spectrum(path):
     frequency, density = [], []
-    try:
-        with open(path) as handle:
-            for number, line in enumerate(handle, 1):
-                words = line.split()
-                if not words:
-                    continue
-                try:
-                    values = [float(word) for word in words]
-                except ValueError:
-                    if number == 1:
-                        continue
-                    raise MeasureError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}")
-                if len(values) != 2:
-                    raise MeasureError(f"{path}:{number}: expected frequency and density, found {len(values)} columns")
-                if values[0] <= 0 or values[1] < 0 or not all(map(math.isfinite, values)):
-                    raise MeasureError(f"{path}:{number}: frequency or density out of range")
-                if frequency and values[0] <= frequency[-1]:
-                    raise MeasureError(f"{path}:{number}: frequency does not rise")
-                frequency.append(values[0])
-                density.append(values[1] ** 2)
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    for values in read_rows(path, ("frequency", "density")):
+        if values[0] <= 0 or values[1] < 0 or not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}: frequency or density out of range at {values[0]:.6g} Hz")
+        if frequency and values[0] <= frequency[-1]:
+            raise MeasureError(f"{path}: frequency does not rise at {values[0]:.6g} Hz")
+        frequency.append(values[0])
+        density.append(values[1] ** 2)
     if not frequency:
         raise MeasureError(f"{path} holds no spectrum")
     if frequency[0] > BAND[0] or frequency[-1] < FIT[1]:

@@ -14,7 +14,8 @@ the input common-mode current, and PMOS sinks on that common-mode-only node
 subtract it from both outputs. A common-source Miller stage and a
 current-compared output CMFB follow. A 6-bit current DAC, whose unit current
 is copied from the same common-mode node, trims the offset at the first-stage
-outputs.
+outputs. OTA1 is drawn by a klayout.db script and simulated from its extracted
+netlist; every other block is a hand-written schematic.
 
 ```
             CLK      RSTI  CAL            TRIM[5:0]
@@ -40,42 +41,60 @@ outputs.
 
 ## Results
 
-Every figure below comes from the transistor schematic (no block is drawn
-yet) in ngspice, from the `signoff run signoff/modulator.toml` of a `.ci/run`
-on a clean clone of this tree (its `build/signoff/modulator/spec/table.md`
-and the run logs). No figure here comes from the model or from an extracted
-layout: the model and the OTA1 layout are not built yet.
+Figures come from ngspice runs of `signoff sim` at one corner each, on this
+tree, unless a row says otherwise. OTA1 is drawn, so every bench that holds it
+(ota1_ac, ota1_cmfb, ota1_cmrr, ota1_noise, trim_range, ota1_trim, ota1_drift)
+simulates its extracted netlist (capacitance only); every other block is the
+transistor schematic. The whole-modulator rows come from the runs recorded
+under CPU time below, which simulated the OTA1 schematic. No figure comes from
+the model, which is not built.
 
 Whole modulator, trimmed by the DC rule (code 100000 found at every corner),
-256 clocks after 32 settling clocks:
+256 clocks after 32 settling clocks (schematic):
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | Ones-density error at +25% of full scale (mod_dc25) | within +-2 %FS | 0.00 | -0.78 | -0.78 | 0.00 |
-| Ones-density error at -50% of full scale (mod_dcm50) | within +-2 %FS | 0.78 | | | |
+| Ones-density error at -50% of full scale (mod_dcm50) | within +-2 %FS | 0.00 | | | |
 | Supply power while converting (mod_dc25) | at most 500 uW at tt | 282 | 221 | 261 | 397 |
 
-One count in 256 is 0.78 %FS.
+One count in 256 is 0.78 %FS. In one extra run at ss_cold, x1 reached
+-0.325 to +0.393 V differential (0.411 to 0.809 V per side) over the counted
+clocks, 96% of the +-0.41 V at which ota1_gain_swing is taken.
 
-First OTA (rows with samples give the range over 16 fixed-seed mismatch
-samples, or the worst sample):
+First OTA, extracted (rows with samples give the range over 16 fixed-seed
+mismatch samples, or the worst sample):
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | DC gain (ota1_ac) | at least 60 dB | 68.6 | 67.0 | 65.3 | 67.8 |
-| Unity-gain frequency into its load (ota1_ac) | at least 15 MHz | 24.8 | 22.7 | 17.6 | 24.9 |
-| Phase margin (ota1_ac) | at least 55 deg | 69.7 | 77.0 | 74.8 | 61.6 |
-| CMFB loop phase margin, worse phase (ota1_cmfb) | at least 45 deg | 75.0 | 86.7 | 78.5 | 53.6 |
+| Gain at +-0.41 V differential output (ota1_ac) | at least 60 dB | 67.5 | 64.1 | 61.0 | 65.9 |
+| Unity-gain frequency into its load (ota1_ac) | at least 15 MHz | 24.7 | 22.8 | 17.5 | 24.8 |
+| Phase margin (ota1_ac) | at least 55 deg | 69.0 | 76.1 | 74.3 | 61.2 |
+| Output common mode less VCM, 16 samples (ota1_ac) | within +-30 mV | -9 to 53 | -8 to 55 | -42 to 15 | -31 to 27 |
+| CMFB loop phase margin, worse phase (ota1_cmfb) | at least 45 deg | 73.3 | 85.1 | 77.1 | 52.2 |
 | Common-mode return through Ci1 in p1 (ota1_cmfb) | at most 0.5, latches at 1 | 0.10 | 0.26 | -0.09 | -0.15 |
-| CMRR at 100 kHz, worst sample (ota1_cmrr) | at least 40 dB | 41.9 | | | |
+| CMRR at 100 kHz, worst sample (ota1_cmrr) | at least 40 dB | 45.0 | | | |
 | Trim span below and above the reset code (trim_range) | at least 20 mV | 29.3, 28.3 | 23.7, 23.0 | 36.1, 34.9 | 42.9, 41.6 |
-| Trim step (trim_range) | | 0.91 mV | 0.74 mV | 1.13 mV | 1.34 mV |
-| Offset after trim (ota1_trim) | within +-1 mV | -0.45 to 0.46 | -0.36 to 0.39 | -0.54 to 0.58 | -0.56 to 0.63 |
-| Offset after trim at input common mode -20 mV and +20 mV (ota1_trim) | | -0.46 to 0.48 | -0.52 to 0.45 | -0.55 to 0.60 | -0.60 to 0.67 |
-| Offset before trim (ota1_trim) | reported | -1.82 to 1.82 | -1.86 to 1.82 | -1.87 to 1.86 | -1.78 to 1.84 |
-| Drift of the trimmed offset, 0 to 105 C (ota1_drift) | reported | -7.4 to 7.6 uV/C | | | |
+| Trim step (trim_range) | at most 1.1 mV | 0.91 | 0.74 | 1.13 | 1.34 |
+| Offset after trim (ota1_trim) | within +-1 mV | -0.47 to 0.43 | -0.26 to 0.65 | -0.56 to 0.60 | -0.55 to 0.83 |
+| Offset after trim, input common mode +-20 mV (ota1_trim) | | -0.48 to 0.48 | -0.37 to 0.69 | -0.65 to 0.68 | -0.56 to 0.92 |
+| Offset before trim (ota1_trim) | reported | -0.98 to 1.34 | -1.05 to 1.29 | -0.90 to 1.45 | -0.81 to 1.48 |
+| Flicker noise, 20 Hz to 20 kHz (ota1_noise) | at most 0.7e-10 V2 | 2.69e-10 | 2.38e-10 | 4.58e-10 | 4.33e-10 |
+| Sampled white noise in band (ota1_noise) | at most 0.8e-10 V2 | 1.04e-10 | 0.96e-10 | 1.23e-10 | 1.32e-10 |
+| White density (ota1_noise) | | 16.1 nV/rtHz | 15.9 | 20.6 | 18.5 |
 
-Second OTA, bias and clocking:
+The noise figures are estimates from `.noise`, because ngspice has no periodic
+noise analysis: the density is fitted as white plus 1/f between 200 kHz and
+2 MHz, the flicker figure is the in-band integral less the white part, and the
+sampled figure is the white density times (pi/2) beta fu / 64, with beta from
+Ci1, Cs1 and the input capacitance simulated at that corner
+(`tools/noise_figures.py`). The noise, output common-mode and trim-step rows are
+missed and listed in `signoff/pending`. Four attempts to quiet the
+common-mode sinks are recorded in `doc/design_notes.rst`.
+
+Second OTA, bias and clocking (schematic, from the last CI run of the
+revision before OTA1 was drawn; these blocks have not changed since):
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -90,19 +109,83 @@ Second OTA, bias and clocking:
 | BS valid after CLK rises, 10 uV input (comparator) | at most 40 ns | 7.3 | 10.6 | 11.8 | 6.8 |
 | Comparator decision delay, 1 mV input (comparator, `make comparator`) | | 7.1 ns | 9.8 ns | 11.4 ns | 6.7 ns |
 
-The 1 mV decision delay comes from `signoff sim` of the comparator testbench;
-the rest of this table comes from the CI run.
-
-Noise of the first OTA, from `.noise` on the schematic at tt before the last
-change to its common-mode sinks (an estimate, because ngspice has no periodic
-noise analysis): 17.4 nV/rtHz white at 1 MHz, 3.5e-10 V2 of flicker noise
-from 20 Hz to 20 kHz, and about 1.4e-10 V2 of sampled white noise in band.
-Both miss their 1e-10 V2 budgets, and most of the flicker noise comes from
-the common-mode sinks.
-
 Open items, with their reasons, are in `signoff/pending`, which CI prints.
 The design failures met on the way are in `doc/design_notes.rst`, and the
 review of the plan is in `doc/design_review.rst`.
+
+## First OTA layout
+
+![OTA1 layout](doc/ota1_layout.png)
+
+`layout/ota1.py` draws OTA1 with the kit's PCells (`make layout`, into
+`build/gds/ota1.gds`); `make layout-plot` redraws the picture above. The cell
+is 174 um by 169 um. The input pair and the half-size replica pair are placed
+as a common-centroid quad of single fingers with a shorted dummy at each end,
+the sinks and the replica diode share one row with dummies, and the output
+stage and its cascodes are mirrored pairs. Each NMOS row has a row of
+substrate ties below it. The Miller, zero and CMFB lead capacitors and
+resistors run across the top, and the four CMFB sense resistors are ten
+straight 100 um rppd segments each, down the right side. Nets leave the rows
+on Metal2 to vertical Metal3 trunks in a central channel, and every port is
+labelled in the top cell.
+
+`signoff run signoff/ota1.toml` signs OTA1 off alone: zero errors in the
+kit's DRC deck, an LVS match (31 devices, 12 ports), 877 fF of extracted
+wiring capacitance, and the phase margin into its integrating load on the
+extracted netlist (69.0, 76.1, 74.3 and 61.2 degrees at tt, ss_cold, ss_hot
+and ff_hot). `make layout-rules` measures two of the kit's rules on the
+drawing with `tools/rule_figures.py`:
+
+| Figure | Rule | Drawn OTA1 |
+|---|---|---|
+| Largest distance from N+ outside an N-well to a substrate tie (LU.b) | at most 20 um | 11.4 um |
+| Smallest space beside Metal1 wider than 0.3 um | at least 0.22 um | 1.91 um |
+| Smallest space beside Metal2 wider than 0.39 um | at least 0.24 um | 0.83 um |
+| Smallest space beside Metal5 wider than 0.39 um | at least 0.24 um | 2.0 um |
+| Smallest space beside Metal5 wider and longer than 10 um | at least 0.6 um | 2.0 um |
+
+Metal3, Metal4 and TopMetal2 carry no line wide enough to fall in a class.
+These figures cannot be signoff rows, because a command bench must read the
+extracted netlist and this one reads only the GDS; the item is listed in
+`signoff/pending`, and `.ci/run` fails when `make layout-rules` finds a broken
+rule.
+
+Planted faults, each a patch that signoff applies to a copy:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `tests/faults/ota1_tie_row.patch` | the input quad drawn without its tie row (47 um to the nearest tie) | DRC (LU.b), in signoff/ota1.toml |
+| `tests/faults/ota1_drain_swap.patch` | one input finger's drain strapped to XN | LVS, in signoff/ota1.toml |
+| `tests/faults/trimdac_bit4.patch` | the trim DAC's bit 4 built from the bit-3 cell (8 unit fingers) | trim_span_pos at ss_cold, in signoff/modulator.toml |
+
+## Corner crossings
+
+`make crossings` (`tools/crossings.sh`, with the extra corners in
+`tests/cases/crossings.toml`) runs each block's shortest testbench once at the
+crossings that the ranges allow, and OTA1's testbenches with its input common
+mode at VCMI1 +-20 mV. One run, on the schematic of the revision that drew
+OTA1 (its wire loads already removed), met every row. The tightest figures:
+
+| Block, testbench | Crossing | Figure | Limit |
+|---|---|---|---|
+| bias, bias_startup | ss_cold (ss, 1.08 V, 0 C) | 1.05 us | at most 5 us |
+| OTA1, ota1_ac | ff, 1.32 V, 0 C, bcs, input common mode +20 mV | 55.9 deg phase margin | at least 55 deg |
+| OTA1, ota1_ac | ff, 1.08 V, 105 C, wcs, input common mode -20 mV | 15.3 MHz | at least 15 MHz |
+| OTA1, ota1_ac | ss_hot, input common mode -20 mV | 15.5 MHz | at least 15 MHz |
+| OTA1, ota1_cmfb | ff, 1.32 V, 0 C, wcs | return 0.46 | at most 0.5 |
+| OTA1, ota1_cmfb | ff, 1.08 V, 105 C, bcs | 52.9 deg | at least 45 deg |
+| trim DAC, trim_range | ss_cold | 23.0 mV span | at least 20 mV |
+| OTA1 and trim, ota1_trim | ff, 1.32 V, 105 C, wcs, input common mode +20 mV | 0.81 mV | within +-1 mV |
+| OTA2, ota2_ac | ss, 1.08 V, 105 C, bcs | 52.3 dB gain | at least 46 dB |
+| OTA2, ota2_cmfb | ff, 1.32 V, 0 C, bcs | 68.5 deg | at least 45 deg |
+| comparator | ss, 1.08 V, 105 C, bcs | 11.8 ns | at most 40 ns |
+| nonoverlap | ff, 1.32 V, 0 C | 1.29 ns early lead, 2.70 ns gap | at least 1 ns, 2 to 8 ns |
+| whole modulator, mod_dc25 | ff, 1.08 V, 105 C, bcs | 0.00 %FS, 315 uW | within +-2 %FS |
+
+The crossings are ss and ff at 1.08 and 1.32 V and 0 and 105 C with bcs
+passives, and ss with bcs and ff with wcs passives at both temperatures (ff
+with wcs also at 1.08 V and 105 C). The run took 38 minutes of wall time and
+51 CPU minutes, 24 of them in the whole-modulator transient.
 
 ## Ports
 
@@ -128,12 +211,19 @@ failed is listed in `signoff/pending`.
 |---|---|
 | `make run` | the whole modulator at tt at +25% of full scale: trim code, ones density and power |
 | `make test` | the project's own tests (the measurement scripts) |
+| `make layout` | draws OTA1 into `build/gds/ota1.gds` |
+| `make layout-rules` | LU.b and wide-metal spacing measured on the drawing, failing on a broken rule |
+| `make layout-plot` | redraws `doc/ota1_layout.png` |
 | `make signoff` | `signoff run signoff/modulator.toml`, every row at every corner |
 | `make comparator` | comparator decision delay at ss_cold |
+| `make crossings` | each block's shortest testbench at the corner crossings, then the whole modulator at ff, 1.08 V, 105 C |
 
-`.ci/run` installs pytest, runs `make test`, runs `signoff run` on every
-configuration in `signoff/` and prints `signoff/pending`, the core count, the
-wall time and the CPU total.
+`.ci/run` installs pytest and the klayout module, runs `make test`, draws OTA1
+and checks its layout rules, runs `signoff run` on both configurations in
+`signoff/` at the same time, and prints their reports, `signoff/pending`, the
+core count, the wall time and the CPU total. `signoff/modulator.toml` holds
+every locked row and the project's own rows; `signoff/ota1.toml` signs the
+drawn OTA1 off alone, with DRC, LVS and its extracted phase margin.
 
 ## Conventions
 
@@ -152,16 +242,47 @@ wall time and the CPU total.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one hand-written subcircuit per leaf block, plus integrator1, integrator2 and modulator |
-| `benches/` | plain ngspice decks named after the bench of each locked row |
-| `tools/` | measurement scripts and their tests |
-| `signoff/` | the sign-off configuration, the copy of the locked limits and the open items |
-| `doc/` | design review, design notes |
+| `benches/` | plain ngspice decks named after the bench of each locked row, and the includes of the whole-modulator command benches |
+| `layout/` | the OTA1 layout script and its plot generator |
+| `tools/` | the whole-modulator driver, measurement scripts, the crossings script, and their tests |
+| `tests/` | planted faults (`tests/faults`) and the crossings configuration (`tests/cases`) |
+| `signoff/` | both sign-off configurations, the copies of the locked limits and the open items |
+| `doc/` | design review, design notes, the noise attempts kept as records, and the layout plot |
 
 ## CPU time
 
-CPU seconds of one run of each bench on this machine (user time of `signoff
-sim` with one ngspice thread). Rows with samples give the time for all 16
-samples.
+mod_dc25 and mod_dcm50 are command benches (`tools/modulator_run.py`). Each
+run first applies the DC trim rule of the OTA1 trim testbenches
+(`benches/ota1_search.inc`) to bias, OTA1 and the trim DAC at operating points,
+then runs the whole-modulator transient (supply ramp, 32 clocks of reset, 289
+counted and settling clocks) with the code it found, and counts the ones. The
+first build carried an idle copy of bias, OTA1 and the trim DAC inside the
+transient for the trim rule (90 of 435 transistors); it is gone.
+
+The two revisions were run side by side at ss_cold on this machine, started
+together while other simulations shared it (load 5 to 10), on the same
+circuit: the first build's deck took 2104 CPU seconds and the command bench
+1590, a ratio of 0.76, with the same figures (code 100000, 159 ones,
+220.68 uW). A run therefore stays at about 23 to 27 CPU minutes, over the
+plan's 12. The transient's tolerance was compared at every corner on the
+command bench (user and system time of `signoff sim`):
+
+| Corner | reltol 1e-4: ones, power, CPU | reltol 1e-3 |
+|---|---|---|
+| tt | 160, 281.60 uW, 1506 s | stops at 53.1 us, time step too small (at rsti) |
+| ss_cold | 159, 220.68 uW, 1590 s | stops at 51.2 us (rsti) |
+| ss_hot | 159, 261.17 uW, 1463 s | stops at 19.0 us (rsti) |
+| ff_hot | 160, 396.95 uW, 1438 s | stops at 27.2 us (clk) |
+
+The decks keep the project's 1e-4, because 1e-3 gives no figure at any corner.
+The step is set by the switching edges: the decks already save only CLK, RSTI,
+BS and the supply current, ramp the supply in 1 us and bound the time step
+(5 ns). The clock counts of the rows are not shortened. The item stays in
+`signoff/pending`.
+
+CPU seconds of one run of the other testbenches on this machine (user time of
+`signoff sim` with one ngspice thread, from the first build, schematic OTA1);
+rows with samples give the time for all 16 samples:
 
 | Bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -176,23 +297,6 @@ samples.
 | bias_startup, both ramps | 3 | 3 | 3 | 3 |
 | nonoverlap | 14 | 15 | 15 | 14 |
 | comparator | 64 | 64 | 59 | 58 |
-| mod_dc25 | 1332 | 1405 | 1284 | 1345 |
-| mod_dcm50 | 1341 | | | |
 
-The whole-modulator times were taken on the revision before the last change
-to OTA1's common-mode sinks; the CI runs of the current circuit took 119 and
-138 CPU minutes in all, against 112 for that revision. A
-whole-modulator run (supply ramp, 32 clocks of reset, 289 counted and
-settling clocks) takes 21 to 23 CPU minutes, more than twice the 10 minutes
-that the plan allowed. The decks already save only CLK, RSTI, BS, the
-supply current and the two outputs that the DC trim rule reads, ramp the supply in 1 us and bound the time step (5 ns); the
-step is set by the switching edges, and a larger bound changed nothing. The
-clock counts of the rows are not shortened. On that revision a run at reltol = 1e-3
-took 14 minutes and gave the same 160 ones at tt, but the decks keep the project's
-1e-4.
-
-The whole of `.ci/run`, on a clean clone on this machine (8 cores), took
-1408 s of wall time and 119 CPU minutes in one run and 1673 s and 138 CPU
-minutes in the next, with the same figures, almost all of it in the five
-whole-modulator runs, which run side by side. On a 2-core machine the same
-work needs about an hour.
+`signoff run signoff/ota1.toml` (DRC, LVS, extraction, ota1_ac at four
+corners and both layout faults) took 14 s of wall time and 26 CPU seconds.
