@@ -1,37 +1,66 @@
 .subckt trimdac VDD VSS CMG XP XN T5 T4 T3 T2 T1 T0 CAL
 
-* unit current from the pair common mode
+* common-mode share from the pair
 xm1 nref CMG VDD VDD sg13_lv_pmos w=1.875u l=1.5u ad=0.6375p as=0.6375p pd=4.43u ps=4.43u $ 1/8 of the cmg diode
 xm2 nref nref VSS VSS sg13_lv_nmos w=14u l=10u ng=28 ad=2.38p as=2.55p pd=23.52u ps=25.2u $ 28 units
+xmsp sharep nref VSS VSS sg13_lv_nmos w=16u l=10u ng=32 ad=2.72p as=2.89p pd=26.88u ps=28.56u $ 32 units, the share xm4p is sized for
+xmsn sharen nref VSS VSS sg13_lv_nmos w=16u l=10u ng=32 ad=2.72p as=2.89p pd=26.88u ps=28.56u $ matches xmsp
+xmtp XP VDD sharep VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ always on, the drop of a bit-5 switch
+xmtn XN VDD sharen VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches xmtp
+
+* flat unit current, a gate-source voltage over rppd
+* the unit current follows gm1 through xrg and not the pair current, which keeps the step flat
+xmf bias CMG VDD VDD sg13_lv_pmos w=1.875u l=1.5u ad=0.6375p as=0.6375p pd=4.43u ps=4.43u $ matches xm1, biases the follower only
+xma bias vgs VSS VSS sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ density for a flat step over temperature
+xmb mirror bias vgs VSS sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ follower, drain headroom at 1.08 v
+xrg vgs VSS VSS rppd w=0.5u l=200u $ about 105 kohm, sets the unit current
+xcg bias VSS cap_cmim w=14.14u l=14.14u $ 0.3 pf, phase margin of the follower loop
+xmp1 mirror mirror VDD VDD sg13_lv_pmos w=16.8u l=3u ng=14 ad=2.856p as=3.264p pd=21.56u ps=24.64u $ low density for headroom
+xmp2 cascode mirror VDD VDD sg13_lv_pmos w=16.8u l=3u ng=14 ad=2.856p as=3.264p pd=21.56u ps=24.64u $ matches xmp1
+xmkd cascode cascode flat VSS sg13_lv_nmos w=7u l=1u ng=7 ad=1.36p as=1.36p pd=10.72u ps=10.72u $ 7/8 of xmkp, puts the cell drains at flat
+xmd flat flat VSS VSS sg13_lv_nmos w=28u l=20u ng=28 ad=4.76p as=5.1p pd=37.52u ps=40.2u $ 28 units of 1 x 20 um, for msb matching
+
+* cell cascodes
+xmkp XP cascode cellp VSS sg13_lv_nmos w=8u l=1u ng=8 ad=1.36p as=1.7p pd=10.72u ps=13.4u $ output resistance at XP
+xmkn XN cascode celln VSS sg13_lv_nmos w=8u l=1u ng=8 ad=1.36p as=1.7p pd=10.72u ps=13.4u $ matches xmkp
+
+* return of the standing cell current
+* the cells sink 64 units in all at every code. xmrp and xmrn give 32 back to each side from a
+* replica under the same cascode, so the flat cells add no common-mode current at any code
+xmq replica flat VSS VSS sg13_lv_nmos w=32u l=20u ng=32 ad=5.44p as=5.78p pd=42.88u ps=45.56u $ 32 units, one side of the cells
+xmkq return cascode replica VSS sg13_lv_nmos w=8u l=1u ng=8 ad=1.36p as=1.7p pd=10.72u ps=13.4u $ matches xmkp
+xmrd return return VDD VDD sg13_lv_pmos w=7.5u l=3u ad=2.55p as=2.55p pd=15.68u ps=15.68u $ near the density of xm5p, holds return near XP
+xmrp XP return VDD VDD sg13_lv_pmos w=7.5u l=3u ad=2.55p as=2.55p pd=15.68u ps=15.68u $ matches xmrd
+xmrn XN return VDD VDD sg13_lv_pmos w=7.5u l=3u ad=2.55p as=2.55p pd=15.68u ps=15.68u $ matches xmrd
 
 * binary cells, a set bit sinks from XP
-xm5s d5 nref VSS VSS sg13_lv_nmos w=16u l=10u ng=32 ad=2.72p as=2.89p pd=26.88u ps=28.56u $ 32 unit fingers
-xm5p XP T5 d5 VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ switch sized to its cell
-xm5n XN t5b d5 VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches xm5p
-xm4s d4 nref VSS VSS sg13_lv_nmos w=8u l=10u ng=16 ad=1.36p as=1.53p pd=13.44u ps=15.12u $ 16 unit fingers
-xm4p XP T4 d4 VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ switch sized to its cell
-xm4n XN t4b d4 VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matches xm4p
-xm3s d3 nref VSS VSS sg13_lv_nmos w=4u l=10u ng=8 ad=0.68p as=0.85p pd=6.72u ps=8.4u $ 8 unit fingers
-xm3p XP T3 d3 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum switch
-xm3n XN t3b d3 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches xm3p
-xm2s d2 nref VSS VSS sg13_lv_nmos w=2u l=10u ng=4 ad=0.34p as=0.51p pd=3.36u ps=5.04u $ 4 unit fingers
-xm2p XP T2 d2 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum switch
-xm2n XN t2b d2 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches xm2p
-xm1s d1 nref VSS VSS sg13_lv_nmos w=1u l=10u ng=2 ad=0.17p as=0.34p pd=1.68u ps=3.36u $ 2 unit fingers
-xm1p XP T1 d1 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum switch
-xm1n XN t1b d1 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches xm1p
-xm0s d0 nref VSS VSS sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ one unit
-xm0p XP T0 d0 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum switch
-xm0n XN t0b d0 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches xm0p
+xm5s d5 flat VSS VSS sg13_lv_nmos w=32u l=20u ng=32 ad=5.44p as=5.78p pd=42.88u ps=45.56u $ 32 unit fingers
+xm5p cellp T5 d5 VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ switch sized to its cell
+xm5n celln t5b d5 VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches xm5p
+xm4s d4 flat VSS VSS sg13_lv_nmos w=16u l=20u ng=16 ad=2.72p as=3.06p pd=21.44u ps=24.12u $ 16 unit fingers
+xm4p cellp T4 d4 VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ switch sized to its cell
+xm4n celln t4b d4 VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matches xm4p
+xm3s d3 flat VSS VSS sg13_lv_nmos w=8u l=20u ng=8 ad=1.36p as=1.7p pd=10.72u ps=13.4u $ 8 unit fingers
+xm3p cellp T3 d3 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum switch
+xm3n celln t3b d3 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches xm3p
+xm2s d2 flat VSS VSS sg13_lv_nmos w=4u l=20u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u $ 4 unit fingers
+xm2p cellp T2 d2 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum switch
+xm2n celln t2b d2 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches xm2p
+xm1s d1 flat VSS VSS sg13_lv_nmos w=2u l=20u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u $ 2 unit fingers
+xm1p cellp T1 d1 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum switch
+xm1n celln t1b d1 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches xm1p
+xm0s d0 flat VSS VSS sg13_lv_nmos w=1u l=20u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ one unit
+xm0p cellp T0 d0 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum switch
+xm0n celln t0b d0 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches xm0p
 
 * balancing unit, zero correction at 100000
-xmbs dbal nref VSS VSS sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ one unit
-xmbn XN VDD dbal VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum switch
+xmbs dbal flat VSS VSS sg13_lv_nmos w=1u l=20u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ one unit
+xmbn celln VDD dbal VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum switch
 
 * half step while CAL is high. it sinks from XN and raises the offset by half a step,
 * so the keep-while-positive search rounds to the nearest code instead of truncating
-xmcs dcal nref VSS VSS sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ one unit
-xmcn XN CAL dcal VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum switch
+xmcs dcal flat VSS VSS sg13_lv_nmos w=1u l=20u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ one unit
+xmcn celln CAL dcal VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum switch
 xmcd VDD calb dcal VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum switch
 
 * complements
@@ -52,4 +81,5 @@ xicaln calb CAL VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98
 
 * wire
 cwnref nref VSS 20f
+cwflat flat VSS 20f
 .ends trimdac

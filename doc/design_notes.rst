@@ -49,6 +49,53 @@ Trim step too large
    (ff_hot), because the input-pair current follows the constant-gm bias and
    moves 1.9 times over the corners.
 
+Trim step spread over corners
+   With the unit current copied from CMG, the step followed the pair's
+   gm/ID: 0.74 mV at ss_cold and 1.34 mV at ff_hot (trim_range, extracted
+   OTA1), a ratio of 1.81, while a 20 mV span at ss_cold and 1.1 mV at ff_hot
+   allow 1.71. The bias holds gm1 within 0.225 to 0.280 mS over the corners
+   while the pair current moves from 17.9 to 34.6 uA, so any copy of the pair
+   current carries its gm/ID spread into the step. Five attempts were made
+   on the schematic of the trim DAC with the extracted OTA1, and their
+   netlists up to the fourth are kept in ``doc/attempts``.
+
+   1. The copy was degenerated with rppd (7.5/1.5 um, 42 kohm). The
+      degeneration subtracts a gate-source difference that grows with
+      temperature, and rppd is 10% low at ff, so the ratio fell only to 1.73
+      over a sweep of copy width and resistor length. The best point gave
+      1.147 mV at ff_hot and 20.3 mV of span at ss_cold.
+   2. The unit current was made a gate-source voltage at a nearly flat
+      density over rppd (a follower and 225 um of rppd), which follows gm1.
+      The step became flat (0.82 to 0.89 mV), but the trimmed offset reached
+      1.04 mV at ss_cold, limited by the mismatch of the 0.5 x 10 um units at
+      the 32 to 31 transition.
+   3. Units of 1 x 20 um (four times the area) brought the trimmed offset to
+      within 0.43 mV. The DAC's standing current of 64 units, part of OTA1's
+      common-mode balance, no longer followed the pair current, so the
+      output common mode moved by -185 mV and the gain at peak swing fell to
+      52.6 dB at ff_hot.
+   4. A fill sink copied from CMG restored the share within 1%, but its node
+      held a pole below 1 MHz inside the CMFB loop, and ota1_cmfb's margin
+      fell to 23.6 degrees at ff_hot (42.6 at tt).
+   5. The drawn share path is kept (the CMG copy into 28 units, 32 units on
+      each side, unswitched), and the switched cells take the flat current
+      of attempt 2 through cascodes. Their standing current is returned to
+      each side by PMOS mirrors from a replica under the same cascode. A
+      return mirrored straight from the reference diode had left up to
+      0.8 uA uncancelled, because the cells carry 7% more at the XP voltage
+      than at their diode, and moved the output common mode by 27 mV.
+
+   Attempt 5 is built. The step is 0.84 to 0.94 mV over the four corners,
+   the spans at least 25.9 mV, the trimmed offset within 0.51 mV over 16
+   samples, and the drift within 2.1 uV/C instead of 5.3. ota1_cmfb is
+   unchanged to within 0.6 degrees. The price is two more current sources on
+   each first-stage output: the sampled white noise rises 12 to 17% and the
+   flicker noise 2 to 4%, both rows that were already missed, the supply
+   current rises about 20 uA, and the worst CMRR sample at tt falls from
+   45.0 to 42.4 dB. The noise added is about 0.2e-10 V2 at ff_hot, worth
+   about 0.03 dB of SNDR at the 72 dB noise total. Cells that carry current
+   only for the bits set away from the reset code would cut it.
+
 Direction of the CAL half step
    With the half step pushing the same way as a higher code, the rule "keep
    the bit while the offset is still positive" landed one code high, and the

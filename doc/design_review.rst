@@ -167,8 +167,10 @@ yet, and the item is listed in ``signoff/pending``.
        the pair current does; step at most 1.1 mV with 20 mV of span at
        ss_cold.
      - trim_range at every corner (own row trim_step)
-     - open, not attempted: the step follows the input pair's gm/ID, which
-       the noise repair of R14 changes, so it waits for that repair
+     - met on the schematic of the trim DAC with the extracted OTA1 at the
+       fifth recorded attempt (design notes, Trim step spread over corners):
+       0.84 to 0.94 mV, spans at least 25.9 mV; the flat cells add 12 to 17%
+       to OTA1's sampled noise
    * - R16
      - OTA1's cascoded output sink leaves saturation below about 0.45 V at
        the hot corners, and gain at the x1 peak of +-0.41 V differential was

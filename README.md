@@ -12,9 +12,11 @@ The first integrator's OTA is pseudo-differential: its tail-less NMOS input
 pair drives the first-stage outputs directly, a half-size replica pair senses
 the input common-mode current, and PMOS sinks on that common-mode-only node
 subtract it from both outputs. A common-source Miller stage and a
-current-compared output CMFB follow. A 6-bit current DAC, whose unit current
-is copied from the same common-mode node, trims the offset at the first-stage
-outputs. OTA1 is drawn by a klayout.db script and simulated from its extracted
+current-compared output CMFB follow. A 6-bit current DAC trims the offset at
+the first-stage outputs. Its unit current is a gate-source voltage over rppd,
+which follows the input pair's transconductance, so the step holds over the
+corners; a copy from the common-mode node supplies the DAC's fixed share of
+the common-mode current. OTA1 is drawn by a klayout.db script and simulated from its extracted
 netlist; every other block is a hand-written schematic.
 
 ```
@@ -156,7 +158,7 @@ Planted faults, each a patch that signoff applies to a copy:
 |---|---|---|
 | `tests/faults/ota1_tie_row.patch` | the input quad drawn without its tie row (47 um to the nearest tie) | DRC (LU.b), in signoff/ota1.toml |
 | `tests/faults/ota1_drain_swap.patch` | one input finger's drain strapped to XN | LVS, in signoff/ota1.toml |
-| `tests/faults/trimdac_bit4.patch` | the trim DAC's bit 4 built from the bit-3 cell (8 unit fingers) | trim_span_pos at ss_cold, in signoff/modulator.toml |
+| `tests/faults/trimdac_bit4.patch` | the trim DAC's bit 4 built from the bit-3 cell (8 unit fingers) | trim_span_pos at tt and ff_hot, in signoff/modulator.toml |
 
 ## Corner crossings
 
