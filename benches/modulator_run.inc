@@ -52,8 +52,8 @@ cbs bs 0 20f
 
 .save v(clkpin) v(rstpin) v(bs) i(vdd)
 
-* the transient keeps the project's reltol of 1e-4. at 1e-3 it stops on a
-* time step too small at clk or rsti, at every corner.
+* the transient keeps the project's reltol of 1e-4. at 3e-4 it stops on a
+* time step too small at ff_hot, and at 5e-4 or 1e-3 sooner.
 .control
 tran 1n $&tstop_cs 0 5n uic
 meas tran idd_avg avg i(vdd) from=$&tstart_cs to=$&tstop_cs

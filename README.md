@@ -265,22 +265,28 @@ The two revisions were run side by side at ss_cold on this machine, started
 together while other simulations shared it (load 5 to 10), on the same
 circuit: the first build's deck took 2104 CPU seconds and the command bench
 1590, a ratio of 0.76, with the same figures (code 100000, 159 ones,
-220.68 uW). A run therefore stays at about 23 to 27 CPU minutes, over the
-plan's 12. The transient's tolerance was compared at every corner on the
-command bench (user and system time of `signoff sim`):
+220.68 uW). The transient's tolerance was compared at every corner on the
+command bench, both settings started together on the same machine, with the
+extracted OTA1 and the first trim DAC (user time of `signoff sim`):
 
-| Corner | reltol 1e-4: ones, power, CPU | reltol 1e-3 |
-|---|---|---|
-| tt | 160, 281.60 uW, 1506 s | stops at 53.1 us, time step too small (at rsti) |
-| ss_cold | 159, 220.68 uW, 1590 s | stops at 51.2 us (rsti) |
-| ss_hot | 159, 261.17 uW, 1463 s | stops at 19.0 us (rsti) |
-| ff_hot | 160, 396.95 uW, 1438 s | stops at 27.2 us (clk) |
+| Corner | reltol 1e-4: ones, power, CPU | reltol 3e-4 | reltol 5e-4 |
+|---|---|---|---|
+| tt | 160, 281.56 uW, 1234 s | 160, 281.56 uW, 911 s, same bitstream | stops at 9.4 us, time step too small (at cal) |
+| ss_cold | 159, 220.67 uW, 1294 s | 159, 220.66 uW, 948 s | stops at 21.9 us (clk) |
+| ss_hot | 159, 261.16 uW, 1227 s | 159, 261.16 uW, 978 s, same bitstream | not run |
+| ff_hot | 160, 396.91 uW, 1156 s | stops at 78.1 us (clk) after 609 s | not run |
 
-The decks keep the project's 1e-4, because 1e-3 gives no figure at any corner.
-The step is set by the switching edges: the decks already save only CLK, RSTI,
-BS and the supply current, ramp the supply in 1 us and bound the time step
-(5 ns). The clock counts of the rows are not shortened. The item stays in
-`signoff/pending`.
+At ss_cold the two bitstreams agree for 179 clocks and then part, with the
+same count. reltol 3e-4 would save about a quarter, but it gives no figure at
+ff_hot. With 50 fF added on every digital pin of the testbench, 3e-4 passed at
+ff_hot (160 ones, 396.93 uW, 861 s) and ss_cold, and stopped at ss_hot
+(90.6 us, at vrefp), and 1e-3 stopped at tt and ff_hot. An earlier comparison
+with the OTA1 schematic found 1e-3 stopping at every corner. The decks
+therefore keep the project's 1e-4, and a run stays at about 19 to 22 CPU
+minutes on this machine, over the plan's 12. The step is set by the switching
+edges: the decks already save only CLK, RSTI, BS and the supply current, ramp
+the supply in 1 us and bound the time step (5 ns). The clock counts of the
+rows are not shortened. The item stays in `signoff/pending`.
 
 CPU seconds of one run of the other testbenches on this machine (user time of
 `signoff sim` with one ngspice thread, from the first build, schematic OTA1);
