@@ -43,6 +43,21 @@ Low DC gain
    With a plain NMOS current sink under the output stage the gain was only
    60 dB. The sink is cascoded from IBC, for 68.9 dB at tt.
 
+Gain at peak swing at the crossings
+   The cascoded sink under the output stage leaves saturation below about
+   0.45 V at the hot corners, so the gain at +-0.41 V differential output is
+   only 0.85 dB over its 60 dB row at ss_hot. At the crossings (schematic) it
+   falls to 58.1 dB at ss, 1.08 V, 105 C with bcs passives, where the output
+   common mode also sits 39 mV low, and to 59.9 dB at ff, 1.08 V, 105 C.
+   Three changes were tried on the schematic with ota1_ac. A wider cascode
+   gate diode (xm9 at 0.7 um) alone gave 58.9 dB. The sinks and the IB
+   diode at twice the width, for a lower saturation voltage at the same
+   current, gave 58.2 dB. Both together reached 59.97 and 60.3 dB at the two
+   crossings, but took the unity-gain frequency at ss_hot from 17.6 to
+   16.4 MHz, leaving no room for the input common mode at VCMI1 - 20 mV, and
+   moved the output common mode 10 mV up. None was kept, and the crossings stay listed in
+   ``signoff/pending``.
+
 Trim step too large
    The step was 1.02 mV at tt. A 28-unit reference diode in the DAC brings it
    to 0.90 mV. The step still spreads from 0.71 mV (ss_cold) to 1.37 mV

@@ -165,19 +165,28 @@ Planted faults, each a patch that signoff applies to a copy:
 `make crossings` (`tools/crossings.sh`, with the extra corners in
 `tests/cases/crossings.toml`) runs each block's shortest testbench once at the
 crossings that the ranges allow, and OTA1's testbenches with its input common
-mode at VCMI1 +-20 mV. One run, on the schematic of the revision that drew
-OTA1 (its wire loads already removed), met every row. The tightest figures:
+mode at VCMI1 +-20 mV. The other blocks and the whole modulator come from one
+run on the schematic of the revision that drew OTA1, with the first trim DAC.
+OTA1's testbenches
+were run again on the schematic with the present trim DAC
+(`tools/crossings.sh trim_range ota1_trim ota1_ac ota1_cmfb`). Two rows of
+the project's own are missed at crossings and listed in `signoff/pending`:
+the gain at peak swing and the output common mode. The tightest figures:
 
 | Block, testbench | Crossing | Figure | Limit |
 |---|---|---|---|
 | bias, bias_startup | ss_cold (ss, 1.08 V, 0 C) | 1.05 us | at most 5 us |
-| OTA1, ota1_ac | ff, 1.32 V, 0 C, bcs, input common mode +20 mV | 55.9 deg phase margin | at least 55 deg |
-| OTA1, ota1_ac | ff, 1.08 V, 105 C, wcs, input common mode -20 mV | 15.3 MHz | at least 15 MHz |
-| OTA1, ota1_ac | ss_hot, input common mode -20 mV | 15.5 MHz | at least 15 MHz |
-| OTA1, ota1_cmfb | ff, 1.32 V, 0 C, wcs | return 0.46 | at most 0.5 |
-| OTA1, ota1_cmfb | ff, 1.08 V, 105 C, bcs | 52.9 deg | at least 45 deg |
-| trim DAC, trim_range | ss_cold | 23.0 mV span | at least 20 mV |
-| OTA1 and trim, ota1_trim | ff, 1.32 V, 105 C, wcs, input common mode +20 mV | 0.81 mV | within +-1 mV |
+| OTA1, ota1_ac | ff, 1.32 V, 0 C, bcs, input common mode +20 mV | 55.7 deg phase margin | at least 55 deg |
+| OTA1, ota1_ac | ff, 1.08 V, 105 C, wcs, input common mode -20 mV | 15.2 MHz | at least 15 MHz |
+| OTA1, ota1_ac | ss_hot, input common mode -20 mV | 15.4 MHz | at least 15 MHz |
+| OTA1, ota1_ac | ss, 1.08 V, 105 C, bcs, input common mode +20 mV | 57.9 dB at +-0.41 V (missed) | at least 60 dB |
+| OTA1, ota1_ac | ff, 1.08 V, 105 C, bcs, input common mode +20 mV | 59.4 dB at +-0.41 V (missed) | at least 60 dB |
+| OTA1, ota1_ac, 16 samples | ff, 1.32 V, 0 C, wcs, input common mode +20 mV | +35 to +136 mV output common mode (missed) | within +-30 mV |
+| OTA1, ota1_cmfb | ff, 1.32 V, 0 C, wcs | return 0.47 | at most 0.5 |
+| OTA1, ota1_cmfb | ff, 1.08 V, 105 C, bcs | 53.1 deg | at least 45 deg |
+| trim DAC, trim_range | ff, 1.32 V, 0 C, wcs | 21.4 mV span, 0.69 mV step | at least 20 mV |
+| trim DAC, trim_range | ss, 1.08 V, 105 C, bcs | 1.05 mV step | at most 1.1 mV |
+| OTA1 and trim, ota1_trim | ss, 1.08 V, 0 C, bcs, input common mode +20 mV | -0.62 mV | within +-1 mV |
 | OTA2, ota2_ac | ss, 1.08 V, 105 C, bcs | 52.3 dB gain | at least 46 dB |
 | OTA2, ota2_cmfb | ff, 1.32 V, 0 C, bcs | 68.5 deg | at least 45 deg |
 | comparator | ss, 1.08 V, 105 C, bcs | 11.8 ns | at most 40 ns |
