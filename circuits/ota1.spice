@@ -28,17 +28,31 @@ xccp zp OUTP cap_cmim w=36.4u l=36.4u $ 2 pf, sets sampled noise
 xccn zn OUTN cap_cmim w=36.4u l=36.4u $ matches xccp
 
 * current-compared cmfb, the error current joins the replica current at CMG
-xr1p OUTP sense VSS rppd w=0.5u l=1000u $ 2000 squares, about 508 kohm, drawn as ten 100 um segments
-xr1n OUTN sense VSS rppd w=0.5u l=1000u $ matches xr1p
-xcsp OUTP sense cap_cmim w=14.14u l=14.14u $ 0.3 pf, lead zero near 1 mhz for cmfb phase
+xr1p OUTP average VSS rppd w=0.5u l=1000u $ 2000 squares, about 508 kohm, drawn as eight 125 um segments
+xr1n OUTN average VSS rppd w=0.5u l=1000u $ matches xr1p
+xr3 average sense VSS rppd w=0.5u l=500u $ 254 kohm, puts the tap halfway between the output average and the diode
+xcsp OUTP sense cap_cmim w=14.14u l=14.14u $ 0.3 pf, lead zero near 0.5 mhz for cmfb phase
 xcsn OUTN sense cap_cmim w=14.14u l=14.14u $ matches xcsp
-xr2p VCM ref VSS rppd w=0.5u l=1000u $ reference pair
-xr2n VCM ref VSS rppd w=0.5u l=1000u $ matches xr2p
+xr2p VCM midpoint VSS rppd w=0.5u l=1000u $ reference pair
+xr2n VCM midpoint VSS rppd w=0.5u l=1000u $ matches xr2p
+xr4 midpoint ref VSS rppd w=0.5u l=500u $ matches xr3
 xm10 sense sense VSS VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ sense diode
 xm11 ref ref VSS VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches xm10
-xm12 CMG sense VSS VSS sg13_lv_nmos w=6u l=4u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ 3 x, sets cmfb gain
-xm13 flip ref VSS VSS sg13_lv_nmos w=6u l=4u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ matches xm12
-xm14 flip flip VDD VDD sg13_lv_pmos w=3u l=2u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ reference flip
-xm15 CMG flip VDD VDD sg13_lv_pmos w=3u l=2u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ matches xm14
+xm12 CMG sense VSS VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u $ about 6.6 x of the halved sense current, keeps the proportional gain
+xm13 flip ref VSS VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u $ matches xm12
+xm14 flip flip VDD VDD sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ reference flip
+xm15 CMG flip VDD VDD sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ matches xm14
+
+* integral path, nulls the static error current at CMG
+* the pair compares the taps, where a pair offset returns about 1.7 times at the output
+* against 5 times at the diodes
+xm20 load average tail VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 16 um2, sets the offset left at the output
+xm21 hold midpoint tail VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ matches xm20
+xm22 tail flip VDD VDD sg13_lv_pmos w=0.3u l=8u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ about 0.1 ua from the flip diode
+xm23 load load VSS VSS sg13_lv_nmos w=1u l=20u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ long, little drain sensitivity
+xm24 hold load VSS VSS sg13_lv_nmos w=1u l=20u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matches xm23
+xm25 CMG hold VSS VSS sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ low gm, hands over to the proportional path near 150 khz
+xm26 CMG flip VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 0.5 to 0.7 ua, keeps xm25 on for either sign of the error
+xci hold VSS cap_cmim w=20u l=20u $ 0.6 pf; a mos gate here leaks enough at ff_hot to offset the pair
 
 .ends ota1

@@ -206,7 +206,7 @@ yet, and the item is listed in ``signoff/pending``.
        about 2.1 kOhm at ss_cold).
      - moderate
      - Comments corrected; the sense resistors stay rppd and are drawn as
-       ten straight 100 um segments each.
+       eight straight 125 um segments each.
      - reading; ota1_cmfb
      - fixed
    * - R21

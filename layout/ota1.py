@@ -22,19 +22,28 @@ MOS = {
     "xm9": ("n", "IBC", "IBC", "VSS", 0.5, 2, 1),
     "xm10": ("n", "sense", "sense", "VSS", 2, 4, 1),
     "xm11": ("n", "ref", "ref", "VSS", 2, 4, 1),
-    "xm12": ("n", "CMG", "sense", "VSS", 6, 4, 1),
-    "xm13": ("n", "flip", "ref", "VSS", 6, 4, 1),
-    "xm14": ("p", "flip", "flip", "VDD", 3, 2, 1),
-    "xm15": ("p", "CMG", "flip", "VDD", 3, 2, 1),
+    "xm12": ("n", "CMG", "sense", "VSS", 8, 4, 1),
+    "xm13": ("n", "flip", "ref", "VSS", 8, 4, 1),
+    "xm14": ("p", "flip", "flip", "VDD", 4, 2, 1),
+    "xm15": ("p", "CMG", "flip", "VDD", 4, 2, 1),
+    "xm20": ("p", "load", "average", "tail", 4, 4, 1),
+    "xm21": ("p", "hold", "midpoint", "tail", 4, 4, 1),
+    "xm22": ("p", "tail", "flip", "VDD", 0.3, 8, 1),
+    "xm23": ("n", "load", "load", "VSS", 1, 20, 1),
+    "xm24": ("n", "hold", "load", "VSS", 1, 20, 1),
+    "xm25": ("n", "CMG", "hold", "VSS", 0.5, 4, 1),
+    "xm26": ("p", "CMG", "flip", "VDD", 1, 4, 1),
 }
 # rppd: ends, w, l
 RES = {
     "xrzp": ("XP", "zp", 1, 22),
     "xrzn": ("XN", "zn", 1, 22),
-    "xr1p": ("OUTP", "sense", 0.5, 1000),
-    "xr1n": ("OUTN", "sense", 0.5, 1000),
-    "xr2p": ("VCM", "ref", 0.5, 1000),
-    "xr2n": ("VCM", "ref", 0.5, 1000),
+    "xr1p": ("OUTP", "average", 0.5, 1000),
+    "xr1n": ("OUTN", "average", 0.5, 1000),
+    "xr3": ("average", "sense", 0.5, 500),
+    "xr2p": ("VCM", "midpoint", 0.5, 1000),
+    "xr2n": ("VCM", "midpoint", 0.5, 1000),
+    "xr4": ("midpoint", "ref", 0.5, 500),
 }
 # cap_cmim: top plate, bottom plate, w, l
 CAP = {
@@ -42,14 +51,15 @@ CAP = {
     "xccn": ("zn", "OUTN", 36.4, 36.4),
     "xcsp": ("OUTP", "sense", 14.14, 14.14),
     "xcsn": ("OUTN", "sense", 14.14, 14.14),
+    "xci": ("hold", "VSS", 20, 20),
 }
 PORTS = "VDD VSS INP INN OUTP OUTN XP XN CMG VCM IB IBC".split()
 
 # trunk order, so that each pair has a quiet net between its halves
-TRUNKS = "VSS XP CMG XN VDD OUTP sense OUTN IB cp IBC cn ref flip".split()
+TRUNKS = "VSS XP CMG XN VDD OUTP sense OUTN IB cp IBC cn ref flip average midpoint hold load tail".split()
 
 # longest straight resistor segment, um
-SEGMENT = 100
+SEGMENT = 125
 
 GAP = 1.0
 PITCH = 1.2
@@ -279,10 +289,11 @@ LEFT = [
     mos_block(pairs("xm6p", "xm6n"), "VSS"),
     mos_block(interleaved(["xm1p", "xm1n", "xm2p", "xm2n"]), "VSS"),
     mos_block(interleaved(["xm4p", "xm3", "xm4n"]), "VDD", ties=("bottom", "top")),
-    mos_block(pairs("xm5p", "xm5n", "xm14", "xm15"), "VDD"),
+    mos_block(pairs("xm5p", "xm5n", "xm14", "xm15", "xm20", "xm21", "xm22", "xm26"), "VDD"),
+    mos_block(pairs("xm23", "xm24", "xm25"), "VSS", dummies=False),
 ]
-RIGHT = [passive_block(["xr1p", "xr1n", "xr2p", "xr2n"], "top")]
-ABOVE = passive_block(["xccp", "xrzp", "xcsp", "xcsn", "xrzn", "xccn"], "bottom")
+RIGHT = [passive_block(["xr1p", "xr1n", "xr3", "xr4", "xr2p", "xr2n"], "top")]
+ABOVE = passive_block(["xccp", "xrzp", "xcsp", "xci", "xcsn", "xrzn", "xccn"], "bottom")
 
 # trunks between the columns for nets that leave a block
 seen = {}

@@ -126,13 +126,14 @@ as a common-centroid quad of single fingers with a shorted dummy at each end,
 the sinks and the replica diode share one row with dummies, and the output
 stage and its cascodes are mirrored pairs. Each NMOS row has a row of
 substrate ties below it. The Miller, zero and CMFB lead capacitors and
-resistors run across the top, and the four CMFB sense resistors are ten
-straight 100 um rppd segments each, down the right side. Nets leave the rows
+resistors run across the top, and the four CMFB sense resistors are eight
+straight 125 um rppd segments each, down the right side beside their two
+500 um taps. Nets leave the rows
 on Metal2 to vertical Metal3 trunks in a central channel, and every port is
 labelled in the top cell.
 
 `signoff run signoff/ota1.toml` signs OTA1 off alone: zero errors in the
-kit's DRC deck, an LVS match (31 devices, 12 ports), 877 fF of extracted
+kit's DRC deck, an LVS match (41 devices, 12 ports), 1117 fF of extracted
 wiring capacitance, and the phase margin into its integrating load on the
 extracted netlist (69.0, 76.1, 74.3 and 61.2 degrees at tt, ss_cold, ss_hot
 and ff_hot). `make layout-rules` measures two of the kit's rules on the
