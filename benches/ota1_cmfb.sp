@@ -3,6 +3,11 @@ ota1 common-mode loop gain in both clock phases
 .include ../circuits/ota1.spice
 .include ../circuits/trimdac.spice
 
+* the cmfb integral path puts its hold node in a high-gain loop. at ff, 1.32 v, 0 c with wcs
+* passives gmin and source stepping then fail to find the operating point, and 1e13 ohm on
+* every node lets it converge
+.option rshunt=1e13
+
 vdd vdd 0 {vdd}
 vcm vcmsrc 0 {vcm}
 vrefp vrpsrc 0 {vrefp}

@@ -46,10 +46,12 @@ Low DC gain
 Gain at peak swing at the crossings
    The cascoded sink under the output stage leaves saturation below about
    0.45 V at the hot corners, so the gain at +-0.41 V differential output is
-   only 0.85 dB over its 60 dB row at ss_hot. At the crossings (schematic) it
-   falls to 58.1 dB at ss, 1.08 V, 105 C with bcs passives, where the output
-   common mode also sits 39 mV low, and to 59.9 dB at ff, 1.08 V, 105 C.
-   Three changes were tried on the schematic with ota1_ac. A wider cascode
+   only 0.6 dB over its 60 dB row at ss_hot. At the crossings (schematic) it
+   falls to 57.1 dB at ss, 1.08 V, 105 C with bcs passives and to 59.2 dB at
+   ff, 1.08 V, 105 C, both with the input common mode at VCMI1 + 20 mV.
+   Three changes were tried on the schematic with ota1_ac, before the CMFB
+   gained its integral path, when the figures were 58.1 and 59.9 dB at those
+   crossings with the nominal input common mode. A wider cascode
    gate diode (xm9 at 0.7 um) alone gave 58.9 dB. The sinks and the IB
    diode at twice the width, for a lower saturation voltage at the same
    current, gave 58.2 dB. Both together reached 59.97 and 60.3 dB at the two
@@ -117,6 +119,49 @@ Direction of the CAL half step
    trimmed offset at tt came out at 0.57 to 1.30 mV. The half unit now sinks
    from XN, which raises the offset by half a step during the search, so the
    search rounds. The residual is within half a step at every corner.
+
+Output common mode
+   The current-compared CMFB had about 12 uA/V of DC gain at each first-stage
+   output, so the output common mode sat 26 mV above VCM at tt and spread
+   from -42 to +55 mV over 16 samples (extracted), and a mirror offset in the
+   CMFB came back 4 to 5 times at the output. Four attempts were made on the
+   schematic; the netlists of the first three are kept in ``doc/attempts``.
+
+   1. The CMFB mirror was doubled to six times, with larger diodes and flip
+      mirror, and the lead capacitors swept from 0.15 to 0.9 pF. The spread
+      fell only to -21 to +49 mV, the CMFB cost 9 uA, and the larger gain moved
+      the p1 crossover to where the return through Ci1 has used up the
+      phase, leaving 38 degrees at ff_hot.
+   2. An NMOS pair comparing the sense midpoint with VCM met +-30 mV, but the
+      same extra gain near 1 to 2 MHz cut the p1 margin to 45 degrees at tt,
+      and ota1_cmfb found no operating point at ss_hot and ff_hot.
+   3. The proportional path was kept at its old gain, and a slow integral
+      path (a PMOS pair at 0.1 uA into a 0.6 pF MIM capacitor, driving a
+      small sink at CMG) nulls the static error current. The pair compared
+      taps made by splitting each 508 kohm resistor in two, which halved the
+      differential load and cost 2.5 dB of gain, and the gain at peak swing
+      fell to 59.1 dB at ss_hot.
+   4. The sense and reference resistors stay whole, and 254 kohm taps to the
+      diodes give the integral pair its inputs halfway down, where its own
+      offset returns about 1.7 times at the output instead of 5 times. The
+      CMFB mirror is resized for the halved sense current.
+
+   Attempt 4 is built and drawn. Over 16 samples on the extracted OTA1 the
+   output common mode stays within -1.1 to +10.1 mV at the four corners, the
+   CMFB margin is 58.9 to 91.3 degrees, and the return stays within
+   +-0.007. The integrating capacitor must be MIM, because a MOS gate there
+   leaks about 15 nA at ff_hot against the 50 nA pair and offsets it by
+   10 mV. The common-mode loop is conditionally stable: its phase dips to
+   about -169 degrees near 60 kHz, where the loop gain is about 31 dB. The
+   area grows 17% and the gain at peak swing at ss_hot falls from 61.0 to
+   60.6 dB, because the outputs now sit near VCM rather than 10 mV below it.
+   With the pair in the CMFB, ngspice's operating point in ota1_cmfb fails
+   for some neighbouring sizes (xm26 at 1.5 um fails at ff_hot) and, for the
+   built sizes, at ff, 1.32 V, 0 C with wcs passives, where gmin and source
+   stepping both give up. A shunt of 1e13 ohm on every node
+   (``.option rshunt``) always found the operating point, so the testbench
+   carries it. Any resize of the integral path must be followed by
+   ota1_cmfb at every corner and crossing.
 
 Testbench artefacts
    Reading the common-mode loop gain at the outputs picked up gate-drain

@@ -185,10 +185,11 @@ yet, and the item is listed in ``signoff/pending``.
      - OTA1's output common mode sits up to 79 mV above VCM over 16 samples
        at ss_cold, because the CMFB's DC gain is about 12 uA/V.
      - moderate
-     - More CMFB gain, keeping its margin and the p1 return.
+     - A slow integral path beside the CMFB nulls the static error current
+       at CMG, at the fourth recorded attempt (design notes, Output common
+       mode).
      - ota1_ac over 16 samples (own row ota1_ocm, within +-30 mV)
-     - open, listed with its figure: the stronger CMFB was tried only inside
-       the noise attempts of R14
+     - met on the extracted OTA1: -1.1 to +10.1 mV at the four corners
    * - R18, R20
      - A whole-modulator run takes 21 to 33 CPU-min, 90 of its 435
        transistors being an idle copy for the DC trim rule, and nine such runs

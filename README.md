@@ -12,7 +12,8 @@ The first integrator's OTA is pseudo-differential: its tail-less NMOS input
 pair drives the first-stage outputs directly, a half-size replica pair senses
 the input common-mode current, and PMOS sinks on that common-mode-only node
 subtract it from both outputs. A common-source Miller stage and a
-current-compared output CMFB follow. A 6-bit current DAC trims the offset at
+current-compared output CMFB follow; a slow integral path beside the CMFB
+nulls its static error. A 6-bit current DAC trims the offset at
 the first-stage outputs. Its unit current is a gate-source voltage over rppd,
 which follows the input pair's transconductance, so the step holds over the
 corners; a copy from the common-mode node supplies the DAC's fixed share of
@@ -91,9 +92,10 @@ noise analysis: the density is fitted as white plus 1/f between 200 kHz and
 2 MHz, the flicker figure is the in-band integral less the white part, and the
 sampled figure is the white density times (pi/2) beta fu / 64, with beta from
 Ci1, Cs1 and the input capacitance simulated at that corner
-(`tools/noise_figures.py`). The noise, output common-mode and trim-step rows are
-missed and listed in `signoff/pending`. Four attempts to quiet the
-common-mode sinks are recorded in `doc/design_notes.rst`.
+(`tools/noise_figures.py`). The two noise rows are missed and listed in
+`signoff/pending`. Four attempts to quiet the common-mode sinks, five on the
+trim step and four on the output common mode are recorded in
+`doc/design_notes.rst`.
 
 Second OTA, bias and clocking (schematic, from the last CI run of the
 revision before OTA1 was drawn; these blocks have not changed since):
@@ -167,27 +169,28 @@ Planted faults, each a patch that signoff applies to a copy:
 `tests/cases/crossings.toml`) runs each block's shortest testbench once at the
 crossings that the ranges allow, and OTA1's testbenches with its input common
 mode at VCMI1 +-20 mV. The other blocks and the whole modulator come from one
-run on the schematic of the revision that drew OTA1, with the first trim DAC.
-OTA1's testbenches
-were run again on the schematic with the present trim DAC
-(`tools/crossings.sh trim_range ota1_trim ota1_ac ota1_cmfb`). Two rows of
-the project's own are missed at crossings and listed in `signoff/pending`:
-the gain at peak swing and the output common mode. The tightest figures:
+run on the schematic of the revision that drew OTA1, with the first trim DAC
+and the first CMFB. OTA1's testbenches were run again on the schematic of
+this revision (`tools/crossings.sh trim_range ota1_trim ota1_ac ota1_cmfb`).
+There ota1_cmfb found no operating point at ff, 1.32 V, 0 C with wcs
+passives, and it now runs with a 1e13 ohm shunt on every node (design notes,
+Output common mode); that crossing was run again alone. One row of the
+project's own, the gain at peak swing, is missed at two crossings and listed
+in `signoff/pending`. The tightest figures:
 
 | Block, testbench | Crossing | Figure | Limit |
 |---|---|---|---|
 | bias, bias_startup | ss_cold (ss, 1.08 V, 0 C) | 1.05 us | at most 5 us |
-| OTA1, ota1_ac | ff, 1.32 V, 0 C, bcs, input common mode +20 mV | 55.7 deg phase margin | at least 55 deg |
+| OTA1, ota1_ac | ff, 1.32 V, 0 C, bcs, input common mode +20 mV | 55.6 deg phase margin | at least 55 deg |
 | OTA1, ota1_ac | ff, 1.08 V, 105 C, wcs, input common mode -20 mV | 15.2 MHz | at least 15 MHz |
 | OTA1, ota1_ac | ss_hot, input common mode -20 mV | 15.4 MHz | at least 15 MHz |
-| OTA1, ota1_ac | ss, 1.08 V, 105 C, bcs, input common mode +20 mV | 57.9 dB at +-0.41 V (missed) | at least 60 dB |
-| OTA1, ota1_ac | ff, 1.08 V, 105 C, bcs, input common mode +20 mV | 59.4 dB at +-0.41 V (missed) | at least 60 dB |
-| OTA1, ota1_ac, 16 samples | ff, 1.32 V, 0 C, wcs, input common mode +20 mV | +35 to +136 mV output common mode (missed) | within +-30 mV |
-| OTA1, ota1_cmfb | ff, 1.32 V, 0 C, wcs | return 0.47 | at most 0.5 |
-| OTA1, ota1_cmfb | ff, 1.08 V, 105 C, bcs | 53.1 deg | at least 45 deg |
+| OTA1, ota1_ac | ss, 1.08 V, 105 C, bcs, input common mode +20 mV | 57.1 dB at +-0.41 V (missed) | at least 60 dB |
+| OTA1, ota1_ac | ff, 1.08 V, 105 C, bcs, input common mode +20 mV | 59.2 dB at +-0.41 V (missed) | at least 60 dB |
+| OTA1, ota1_ac, 16 samples | ss, 1.08 V, 105 C, bcs, input common mode +20 mV | -24.3 to +7.8 mV output common mode | within +-30 mV |
+| OTA1, ota1_cmfb | ff, 1.32 V, 0 C, wcs | 53.1 deg, return 0.009 | at least 45 deg, at most 0.5 |
 | trim DAC, trim_range | ff, 1.32 V, 0 C, wcs | 21.4 mV span, 0.69 mV step | at least 20 mV |
 | trim DAC, trim_range | ss, 1.08 V, 105 C, bcs | 1.05 mV step | at most 1.1 mV |
-| OTA1 and trim, ota1_trim | ss, 1.08 V, 0 C, bcs, input common mode +20 mV | -0.62 mV | within +-1 mV |
+| OTA1 and trim, ota1_trim | ss, 1.08 V, 0 C, bcs, input common mode +20 mV | -0.63 mV | within +-1 mV |
 | OTA2, ota2_ac | ss, 1.08 V, 105 C, bcs | 52.3 dB gain | at least 46 dB |
 | OTA2, ota2_cmfb | ff, 1.32 V, 0 C, bcs | 68.5 deg | at least 45 deg |
 | comparator | ss, 1.08 V, 105 C, bcs | 11.8 ns | at most 40 ns |
