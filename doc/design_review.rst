@@ -179,8 +179,9 @@ yet, and the item is listed in ``signoff/pending``.
      - ota1_ac prints the gain at +-0.41 V differential output, held to
        60 dB.
      - ota1_ac (own row ota1_gain_swing)
-     - met on the extracted OTA1: 61.0 dB at ss_hot, 64.1 to 67.5 dB
-       elsewhere; the floor itself was not lowered
+     - met on the extracted OTA1: 60.4 dB at ss_hot, 64.8 to 67.6 dB
+       elsewhere; the floor itself was not lowered, and at two crossings the
+       row is missed and listed (crossing_gain_swing)
    * - R17
      - OTA1's output common mode sits up to 79 mV above VCM over 16 samples
        at ss_cold, because the CMFB's DC gain is about 12 uA/V.

@@ -44,48 +44,53 @@ netlist; every other block is a hand-written schematic.
 
 ## Results
 
-Figures come from ngspice runs of `signoff sim` at one corner each, on this
-tree, unless a row says otherwise. OTA1 is drawn, so every bench that holds it
-(ota1_ac, ota1_cmfb, ota1_cmrr, ota1_noise, trim_range, ota1_trim, ota1_drift)
+Figures come from the last `.ci/run` of this revision on a clean clone
+(`signoff run signoff/modulator.toml`), unless a row says otherwise. OTA1 is
+drawn, so every bench that holds it (ota1_ac, ota1_cmfb, ota1_cmrr,
+ota1_noise, trim_range, ota1_trim, ota1_drift and the whole-modulator runs)
 simulates its extracted netlist (capacitance only); every other block is the
-transistor schematic. The whole-modulator rows come from the runs recorded
-under CPU time below, which simulated the OTA1 schematic. No figure comes from
-the model, which is not built.
+transistor schematic. No figure comes from the model, which is not built.
 
 Whole modulator, trimmed by the DC rule (code 100000 found at every corner),
-256 clocks after 32 settling clocks (schematic):
+256 clocks after 32 settling clocks:
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Ones-density error at +25% of full scale (mod_dc25) | within +-2 %FS | 0.00 | -0.78 | -0.78 | 0.00 |
+| Ones-density error at +25% of full scale (mod_dc25) | within +-2 %FS | 0.00 | -0.78 | 0.00 | 0.00 |
 | Ones-density error at -50% of full scale (mod_dcm50) | within +-2 %FS | 0.00 | | | |
-| Supply power while converting (mod_dc25) | at most 500 uW at tt | 282 | 221 | 261 | 397 |
+| Supply power while converting (mod_dc25) | at most 500 uW at tt | 305 | 241 | 282 | 426 |
 
-One count in 256 is 0.78 %FS. In one extra run at ss_cold, x1 reached
--0.325 to +0.393 V differential (0.411 to 0.809 V per side) over the counted
-clocks, 96% of the +-0.41 V at which ota1_gain_swing is taken.
+One count in 256 is 0.78 %FS. In one extra run at ss_cold of an earlier
+revision, x1 reached -0.325 to +0.393 V differential (0.411 to 0.809 V per
+side) over the counted clocks, 96% of the +-0.41 V at which ota1_gain_swing
+is taken.
 
 First OTA, extracted (rows with samples give the range over 16 fixed-seed
 mismatch samples, or the worst sample):
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| DC gain (ota1_ac) | at least 60 dB | 68.6 | 67.0 | 65.3 | 67.8 |
-| Gain at +-0.41 V differential output (ota1_ac) | at least 60 dB | 67.5 | 64.1 | 61.0 | 65.9 |
-| Unity-gain frequency into its load (ota1_ac) | at least 15 MHz | 24.7 | 22.8 | 17.5 | 24.8 |
-| Phase margin (ota1_ac) | at least 55 deg | 69.0 | 76.1 | 74.3 | 61.2 |
-| Output common mode less VCM, 16 samples (ota1_ac) | within +-30 mV | -9 to 53 | -8 to 55 | -42 to 15 | -31 to 27 |
-| CMFB loop phase margin, worse phase (ota1_cmfb) | at least 45 deg | 73.3 | 85.1 | 77.1 | 52.2 |
-| Common-mode return through Ci1 in p1 (ota1_cmfb) | at most 0.5, latches at 1 | 0.10 | 0.26 | -0.09 | -0.15 |
-| CMRR at 100 kHz, worst sample (ota1_cmrr) | at least 40 dB | 45.0 | | | |
-| Trim span below and above the reset code (trim_range) | at least 20 mV | 29.3, 28.3 | 23.7, 23.0 | 36.1, 34.9 | 42.9, 41.6 |
-| Trim step (trim_range) | at most 1.1 mV | 0.91 | 0.74 | 1.13 | 1.34 |
-| Offset after trim (ota1_trim) | within +-1 mV | -0.47 to 0.43 | -0.26 to 0.65 | -0.56 to 0.60 | -0.55 to 0.83 |
-| Offset after trim, input common mode +-20 mV (ota1_trim) | | -0.48 to 0.48 | -0.37 to 0.69 | -0.65 to 0.68 | -0.56 to 0.92 |
-| Offset before trim (ota1_trim) | reported | -0.98 to 1.34 | -1.05 to 1.29 | -0.90 to 1.45 | -0.81 to 1.48 |
-| Flicker noise, 20 Hz to 20 kHz (ota1_noise) | at most 0.7e-10 V2 | 2.69e-10 | 2.38e-10 | 4.58e-10 | 4.33e-10 |
-| Sampled white noise in band (ota1_noise) | at most 0.8e-10 V2 | 1.04e-10 | 0.96e-10 | 1.23e-10 | 1.32e-10 |
-| White density (ota1_noise) | | 16.1 nV/rtHz | 15.9 | 20.6 | 18.5 |
+| DC gain (ota1_ac) | at least 60 dB | 68.6 | 67.1 | 64.9 | 67.6 |
+| Gain at +-0.41 V differential output (ota1_ac) | at least 60 dB | 67.6 | 64.8 | 60.4 | 65.7 |
+| Unity-gain frequency into its load (ota1_ac) | at least 15 MHz | 24.5 | 22.6 | 17.4 | 24.6 |
+| Phase margin (ota1_ac) | at least 55 deg | 68.2 | 75.3 | 73.5 | 60.4 |
+| Output common mode less VCM, 16 samples (ota1_ac) | within +-30 mV | -1.0 to 9.5 | -1.0 to 9.6 | -0.7 to 10.2 | -0.8 to 9.6 |
+| CMFB loop phase margin, worse phase (ota1_cmfb) | at least 45 deg | 77.5 | 90.3 | 84.0 | 58.7 |
+| Common-mode return through Ci1 in p1 (ota1_cmfb) | at most 0.5, latches at 1 | 0.003 | 0.007 | -0.003 | -0.005 |
+| CMRR at 100 kHz, worst sample (ota1_cmrr) | at least 40 dB | 40.7 | | | |
+| Trim span below and above the reset code (trim_range) | at least 20 mV | 26.8, 25.9 | 28.3, 27.4 | 30.2, 29.2 | 27.1, 26.3 |
+| Trim step (trim_range) | at most 1.1 mV | 0.84 | 0.88 | 0.94 | 0.85 |
+| Offset after trim (ota1_trim) | within +-1 mV | -0.36 to 0.36 | -0.33 to 0.36 | -0.33 to 0.51 | -0.42 to 0.42 |
+| Offset after trim, input common mode +-20 mV (ota1_trim) | | -0.42 to 0.41 | -0.39 to 0.54 | -0.34 to 0.54 | -0.45 to 0.47 |
+| Offset before trim (ota1_trim) | reported | -1.58 to 1.07 | -1.52 to 1.05 | -1.70 to 1.19 | -1.75 to 1.25 |
+| Drift of the trimmed offset, 0 to 105 C (ota1_drift) | reported | -0.68 to 2.19 uV/C | | | |
+| Flicker noise, 20 Hz to 20 kHz (ota1_noise) | at most 0.7e-10 V2 | 2.77e-10 | 2.47e-10 | 4.68e-10 | 4.40e-10 |
+| Sampled white noise in band (ota1_noise) | at most 0.8e-10 V2 | 1.19e-10 | 1.12e-10 | 1.39e-10 | 1.48e-10 |
+| White density (ota1_noise) | | 17.3 nV/rtHz | 17.3 | 22.0 | 19.6 |
+
+The CMRR's worst sample sits 0.7 dB above its row. It was 45.0 dB with the
+first trim DAC and CMFB; the added devices change the mismatch draws as well
+as the circuit, so the two figures are not one sample apart.
 
 The noise figures are estimates from `.noise`, because ngspice has no periodic
 noise analysis: the density is fitted as white plus 1/f between 200 kHz and
@@ -97,8 +102,8 @@ Ci1, Cs1 and the input capacitance simulated at that corner
 trim step and four on the output common mode are recorded in
 `doc/design_notes.rst`.
 
-Second OTA, bias and clocking (schematic, from the last CI run of the
-revision before OTA1 was drawn; these blocks have not changed since):
+Second OTA, bias and clocking (schematic, from the last CI run; these blocks
+have not changed since OTA1 was drawn):
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -123,27 +128,27 @@ review of the plan is in `doc/design_review.rst`.
 
 `layout/ota1.py` draws OTA1 with the kit's PCells (`make layout`, into
 `build/gds/ota1.gds`); `make layout-plot` redraws the picture above. The cell
-is 174 um by 169 um. The input pair and the half-size replica pair are placed
+is 179 um by 193 um. The input pair and the half-size replica pair are placed
 as a common-centroid quad of single fingers with a shorted dummy at each end,
 the sinks and the replica diode share one row with dummies, and the output
-stage and its cascodes are mirrored pairs. Each NMOS row has a row of
-substrate ties below it. The Miller, zero and CMFB lead capacitors and
-resistors run across the top, and the four CMFB sense resistors are eight
-straight 125 um rppd segments each, down the right side beside their two
-500 um taps. Nets leave the rows
-on Metal2 to vertical Metal3 trunks in a central channel, and every port is
-labelled in the top cell.
+stage and its cascodes are mirrored pairs. The CMFB integral path sits in the
+left column beside the CMFB mirrors. Each NMOS row has a row of substrate
+ties below it. The Miller, zero, CMFB lead and integrating capacitors and the
+zero resistors run across the top, and the four CMFB sense resistors are
+eight straight 125 um rppd segments each, down the right side beside their
+two 500 um taps. Nets leave the rows on Metal2 to vertical Metal3 trunks in a
+central channel, and every port is labelled in the top cell.
 
 `signoff run signoff/ota1.toml` signs OTA1 off alone: zero errors in the
 kit's DRC deck, an LVS match (41 devices, 12 ports), 1117 fF of extracted
 wiring capacitance, and the phase margin into its integrating load on the
-extracted netlist (69.0, 76.1, 74.3 and 61.2 degrees at tt, ss_cold, ss_hot
+extracted netlist (68.2, 75.3, 73.5 and 60.4 degrees at tt, ss_cold, ss_hot
 and ff_hot). `make layout-rules` measures two of the kit's rules on the
 drawing with `tools/rule_figures.py`:
 
 | Figure | Rule | Drawn OTA1 |
 |---|---|---|
-| Largest distance from N+ outside an N-well to a substrate tie (LU.b) | at most 20 um | 11.4 um |
+| Largest distance from N+ outside an N-well to a substrate tie (LU.b) | at most 20 um | 12.4 um |
 | Smallest space beside Metal1 wider than 0.3 um | at least 0.22 um | 1.91 um |
 | Smallest space beside Metal2 wider than 0.39 um | at least 0.24 um | 0.83 um |
 | Smallest space beside Metal5 wider than 0.39 um | at least 0.24 um | 2.0 um |
@@ -240,6 +245,17 @@ core count, the wall time and the CPU total. `signoff/modulator.toml` holds
 every locked row and the project's own rows; `signoff/ota1.toml` signs the
 drawn OTA1 off alone, with DRC, LVS and its extracted phase margin.
 
+The last run on a clean clone, on 8 cores with nothing else running, took
+1828 s of wall time (30.5 minutes) and 157 CPU minutes, and ended with
+`SIGNOFF OPEN` for the modulator (everything failing is listed) and
+`SIGNOFF PASS` for OTA1. The five whole-modulator transients run at once and
+set the wall time: each took about 27 CPU minutes with the CMFB integral path
+(read from the process list near their end).
+The revision before it, with the first CMFB, took 1793 s and 150 CPU minutes
+while two other simulations shared the machine. The wall time is half a
+minute over the plan's 30 minutes; that item stays in `signoff/pending`
+(review_R18_cpu).
+
 ## Conventions
 
 | Item | Convention |
@@ -296,7 +312,8 @@ ff_hot (160 ones, 396.93 uW, 861 s) and ss_cold, and stopped at ss_hot
 (90.6 us, at vrefp), and 1e-3 stopped at tt and ff_hot. An earlier comparison
 with the OTA1 schematic found 1e-3 stopping at every corner. The decks
 therefore keep the project's 1e-4, and a run stays at about 19 to 22 CPU
-minutes on this machine, over the plan's 12. The step is set by the switching
+minutes on this machine with the first CMFB, and about 27 with its integral
+path, over the plan's 12. The step is set by the switching
 edges: the decks already save only CLK, RSTI, BS and the supply current, ramp
 the supply in 1 us and bound the time step (5 ns). The clock counts of the
 rows are not shortened. The item stays in `signoff/pending`.
