@@ -46,7 +46,7 @@ Low DC gain
 Gain at peak swing at the crossings
    The cascoded sink under the output stage leaves saturation below about
    0.45 V at the hot corners, so the gain at +-0.41 V differential output is
-   only 0.6 dB over its 60 dB row at ss_hot. At the crossings (schematic) it
+   only 0.4 dB over its 60 dB row at ss_hot. At the crossings (schematic) it
    falls to 57.1 dB at ss, 1.08 V, 105 C with bcs passives and to 59.2 dB at
    ff, 1.08 V, 105 C, both with the input common mode at VCMI1 + 20 mV.
    Three changes were tried on the schematic with ota1_ac, before the CMFB
