@@ -102,16 +102,18 @@ Trim step spread over corners
       0.8 uA uncancelled, because the cells carry 7% more at the XP voltage
       than at their diode, and moved the output common mode by 27 mV.
 
-   Attempt 5 is built. The step is 0.84 to 0.94 mV over the four corners,
-   the spans at least 25.9 mV, the trimmed offset within 0.51 mV over 16
-   samples, and the drift within 2.1 uV/C instead of 5.3. ota1_cmfb is
-   unchanged to within 0.6 degrees. The price is two more current sources on
+   Attempt 5 is built. In the last CI run (trim_range, ota1_trim and
+   ota1_drift with the extracted OTA1) the step is 0.84 to 0.94 mV over the
+   four corners, the spans are at least 25.9 mV, the trimmed offset stays
+   within 0.51 mV over 16 samples, and the drift within 2.2 uV/C instead of
+   5.3. In the attempt's own runs, before the CMFB integral path, ota1_cmfb
+   moved by less than 0.6 degrees. The price is two more current sources on
    each first-stage output: the sampled white noise rises 12 to 17% and the
    flicker noise 2 to 4%, both rows that were already missed, the supply
-   current rises about 20 uA, and the worst CMRR sample at tt falls from
-   45.0 to 42.4 dB. The noise added is about 0.2e-10 V2 at ff_hot, worth
-   about 0.03 dB of SNDR at the 72 dB noise total. Cells that carry current
-   only for the bits set away from the reset code would cut it.
+   current rises about 20 uA, and the worst CMRR sample at tt fell from 45.0
+   to 42.4 dB in those runs. The noise added is about 0.2e-10 V2 at ff_hot,
+   worth about 0.03 dB of SNDR at the 72 dB noise total. Cells that carry
+   current only for the bits set away from the reset code would cut it.
 
 Direction of the CAL half step
    With the half step pushing the same way as a higher code, the rule "keep
@@ -146,15 +148,17 @@ Output common mode
       offset returns about 1.7 times at the output instead of 5 times. The
       CMFB mirror is resized for the halved sense current.
 
-   Attempt 4 is built and drawn. Over 16 samples on the extracted OTA1 the
-   output common mode stays within -1.1 to +10.1 mV at the four corners, the
-   CMFB margin is 58.9 to 91.3 degrees, and the return stays within
-   +-0.007. The integrating capacitor must be MIM, because a MOS gate there
-   leaks about 15 nA at ff_hot against the 50 nA pair and offsets it by
-   10 mV. The common-mode loop is conditionally stable: its phase dips to
-   about -169 degrees near 60 kHz, where the loop gain is about 31 dB. The
-   area grows 17% and the gain at peak swing at ss_hot falls from 61.0 to
-   60.6 dB, because the outputs now sit near VCM rather than 10 mV below it.
+   Attempt 4 is built and drawn. In the last CI run (ota1_ac and ota1_cmfb
+   on the extracted OTA1) the output common mode stays within -1.0 to
+   +10.2 mV over 16 samples at the four corners, the CMFB margin is 58.7 to
+   90.3 degrees, the return stays within +-0.007, and the worst CMRR sample
+   at tt is 40.7 dB. The integrating capacitor must be MIM, because a MOS
+   gate there leaks about 15 nA at ff_hot against the 50 nA pair and offsets
+   it by 10 mV. The common-mode loop is conditionally stable: in the
+   attempt's own loop-gain runs its phase dips to about -169 degrees near
+   60 kHz, where the loop gain is about 31 dB. The area grows 17% and the
+   gain at peak swing at ss_hot falls from 61.0 to 60.4 dB (last CI run),
+   because the outputs now sit near VCM rather than 10 mV below it.
    With the pair in the CMFB, ngspice's operating point in ota1_cmfb fails
    for some neighbouring sizes (xm26 at 1.5 um fails at ff_hot) and, for the
    built sizes, at ff, 1.32 V, 0 C with wcs passives, where gmin and source

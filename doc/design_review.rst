@@ -190,7 +190,8 @@ yet, and the item is listed in ``signoff/pending``.
        at CMG, at the fourth recorded attempt (design notes, Output common
        mode).
      - ota1_ac over 16 samples (own row ota1_ocm, within +-30 mV)
-     - met on the extracted OTA1: -1.1 to +10.1 mV at the four corners
+     - met on the extracted OTA1 in the last CI run: -1.0 to +10.2 mV at
+       the four corners
    * - R18, R20
      - A whole-modulator run takes 21 to 33 CPU-min, 90 of its 435
        transistors being an idle copy for the DC trim rule, and nine such runs

@@ -116,7 +116,7 @@ have not changed since OTA1 was drawn):
 | Early phase lead (nonoverlap) | at least 1 ns | 1.73 | 2.18 | 2.82 | 1.78 |
 | p2 window (nonoverlap) | at least 180 ns | 191.7 | 190.7 | 189.5 | 191.7 |
 | BS valid after CLK rises, 10 uV input (comparator) | at most 40 ns | 7.3 | 10.6 | 11.8 | 6.8 |
-| Comparator decision delay, 1 mV input (comparator, `make comparator`) | | 7.1 ns | 9.8 ns | 11.4 ns | 6.7 ns |
+| Comparator decision delay, 1 mV input (comparator, an earlier run of `make comparator`, not from CI) | | 7.1 ns | 9.8 ns | 11.4 ns | 6.7 ns |
 
 Open items, with their reasons, are in `signoff/pending`, which CI prints.
 The design failures met on the way are in `doc/design_notes.rst`, and the
