@@ -9,6 +9,7 @@
 .param tstop={trel+clocks*tclk}
 .csparam tstop_cs={tstop}
 .csparam tstart_cs={tstart}
+.csparam trelax_cs={trel+100n}
 .csparam vdd_cs={vdd}
 
 * supply, clock and reset: every pin ramps with the supply, reset is held for
@@ -52,10 +53,23 @@ cbs bs 0 20f
 
 .save v(clkpin) v(rstpin) v(bs) i(vdd)
 
+.tran 1n {tstop} 0 5n uic
+
 * the transient keeps the project's reltol of 1e-4. at 3e-4 it stops on a
 * time step too small at ff_hot, and at 5e-4 or 1e-3 sooner.
+* after rsti is released chgtol goes from 1e-14 to 5e-14, because most steps
+* fall on the clock edges, where the charges of the small switching devices
+* lie under chgtol. side by side at the four corners this took 24 to 31% less
+* cpu with the same bitstream. 1e-13 stopped on a time step too small at tt.
+* the start-up keeps 1e-14, because a change there can shift the comparator's
+* alternation on the shorted x2 during reset, and with it every later bit.
+* option reaches a resumed analysis only when run started it from its card.
 .control
-tran 1n $&tstop_cs 0 5n uic
+stop when time > $&trelax_cs
+run
+option chgtol=5e-14
+delete all
+resume
 meas tran idd_avg avg i(vdd) from=$&tstart_cs to=$&tstop_cs
 let power = -idd_avg*vdd_cs*1e6
 echo "power_uw = $&power"

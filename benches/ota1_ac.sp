@@ -43,6 +43,7 @@ ac dec 40 10 1g
 let vd = v(outp) - v(outn)
 let gain = vdb(vd)
 let phase = 180/pi*cph(vd)
+wrdata bode.txt gain phase
 meas ac gain_db find gain at=10
 meas ac ugf_hz when gain=0
 meas ac phase_deg find phase at=ugf_hz

@@ -39,6 +39,9 @@ while code < 64
   let vos_code[code] = $vos
   let code = code + 1
 end
+let trim_code = vector(64)
+setscale trim_code
+wrdata offset.txt vos_code
 
 let span_neg_mv = 1000*(vos_code[0] - vos_code[32])
 let span_pos_mv = 1000*(vos_code[32] - vos_code[63])

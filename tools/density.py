@@ -51,7 +51,8 @@ def value_at(rows, time):
     return [b + (a - b) * share for b, a in zip(before[1:], after[1:])]
 
 
-def measure(rows, settle, count, ideal, lead=1e-9):
+def counted_bits(rows, count, lead=1e-9):
+    """BS at the first count rising CLK edges after RSTI falls, and the times of the release and of those edges."""
     supply = max(row[1] for row in rows)
     if supply < 0.5:
         raise MeasureError("CLK never rises above 0.5 V")
@@ -61,21 +62,30 @@ def measure(rows, settle, count, ideal, lead=1e-9):
         raise MeasureError("RSTI is never released")
     release = releases[-1]
     edges = [edge for edge in crossings(rows, 1, half, rising=True) if edge > release + lead]
-    if len(edges) < settle + count:
-        raise MeasureError(f"only {len(edges)} clocks after the release of RSTI, {settle + count} needed")
+    if len(edges) < count:
+        raise MeasureError(f"only {len(edges)} clocks after the release of RSTI, {count} needed")
     bits = []
-    for edge in edges[settle:settle + count]:
+    for edge in edges[:count]:
         level = value_at(rows, edge - lead)[2]
         if 0.2 * supply < level < 0.8 * supply:
             raise MeasureError(f"BS is {level:.3f} V before the edge at {edge * 1e6:.4f} us, neither 0 nor 1")
-        bits.append(level > half)
-    ones = sum(bits)
+        bits.append(int(level > half))
+    return bits, release, edges[:count]
+
+
+def ones_density(bits, settle, count, ideal):
+    """Ones, density and its error in % of full scale over count bits after settle."""
+    if len(bits) < settle + count:
+        raise MeasureError(f"{len(bits)} bits, {settle + count} needed")
+    ones = sum(bits[settle:settle + count])
     density = ones / count
-    estimate = 2 * density - 1
+    return {"ones": ones, "density": density, "density_err_pct": 100 * (2 * density - 1 - ideal)}
+
+
+def measure(rows, settle, count, ideal, lead=1e-9):
+    bits, release, edges = counted_bits(rows, settle + count, lead)
     return {
-        "ones": ones,
-        "density": density,
-        "density_err_pct": 100 * (estimate - ideal),
+        **ones_density(bits, settle, count, ideal),
         "release_us": release * 1e6,
         "first_counted_us": edges[settle] * 1e6,
     }

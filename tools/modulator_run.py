@@ -34,10 +34,10 @@ def figure(text, name):
     return value
 
 
-def trim_code(text):
-    value = figure(text, "trim_code")
+def trim_code(text, name="trim_code"):
+    value = figure(text, name)
     if value != round(value) or not 0 <= value <= 63:
-        raise RunError(f"trim_code {value:g} is not a 6-bit code")
+        raise RunError(f"{name} {value:g} is not a 6-bit code")
     return int(round(value))
 
 
@@ -60,7 +60,8 @@ def simulate(deck, text):
     return output
 
 
-def run(share, header, netlist, folder):
+def transient(share, header, netlist, folder):
+    """DC trim rule, then the whole-modulator transient at its code. Returns the figures and the waveform rows."""
     figures = {}
     includes = f".include {header}\n.include {netlist}\n"
 
@@ -73,20 +74,25 @@ def run(share, header, netlist, folder):
     figures["trim_code"] = code
 
     (folder / "bs.txt").unlink(missing_ok=True)
-    transient = simulate(folder / "transient.sp", (
+    output = simulate(folder / "transient.sp", (
         f"whole modulator at {share:+g} of full scale\n"
         + includes
         + f".param share={share:.6g}\n"
         f".param {code_params(code)}\n"
         f".include {BENCHES / 'modulator_run.inc'}\n"
         ".end\n"))
-    figures["power_uw"] = figure(transient, "power_uw")
+    figures["power_uw"] = figure(output, "power_uw")
 
     try:
-        figures.update(density.measure(density.read_table(folder / "bs.txt"), 32, 256, share))
+        rows = density.read_table(folder / "bs.txt")
+        figures.update(density.measure(rows, 32, 256, share))
     except density.MeasureError as error:
         raise RunError(str(error))
+    return figures, rows
 
+
+def run(share, header, netlist, folder):
+    figures, _ = transient(share, header, netlist, folder)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

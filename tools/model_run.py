@@ -1,0 +1,430 @@
+#!/usr/bin/env python3
+"""Behavioural model benches: block runs at the corner, their parameters, then the model in Icarus."""
+
+import argparse
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+import density
+import flicker_fit
+import lag
+import modulator_run
+import spectrum
+from modulator_run import RunError, figure
+from wrdata import MeasureError
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+MODEL = ROOT / "model" / "modulator.sv"
+STREAM = ROOT / "model" / "stream_tb.sv"
+SEARCH = [ROOT / "rtl" / "trim_search.sv", ROOT / "tb" / "search_tb.sv"]
+
+BOLTZMANN = 1.380649e-23
+OSR = 64
+RECORD = 2 ** 16
+SETTLE = 256
+AMPLITUDE = 0.5
+AGREE_SHARE = 0.25
+AGREE_SETTLE = 32
+AGREE_COUNT = 256
+LAG_CLOCKS = 64
+
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+
+
+# block decks, run as signoff runs them: its header and netlist in place of the deck's own cells
+
+def block_deck(name, header, netlist, extra=()):
+    lines = (BENCHES / name).read_text().splitlines()
+    body = [lines[0], f".include {header}", f".include {netlist}"]
+    for line in lines[1:]:
+        match = INCLUDE.match(line.strip())
+        if match and match.group(1).startswith("../circuits/"):
+            continue
+        if match:
+            line = f".include {BENCHES / match.group(1)}"
+        if line.strip().lower() == ".end":
+            body += [f".include {BENCHES / path}" for path in extra]
+        body.append(line)
+    return "\n".join(body) + "\n"
+
+
+def run_block(folder, name, header, netlist, extra=(), stem=None):
+    stem = stem or name.split(".")[0]
+    place = folder / name.split(".")[0]
+    place.mkdir(exist_ok=True)
+    return place, modulator_run.simulate(place / f"{stem}.sp", block_deck(name, header, netlist, extra))
+
+
+# each loop capacitor, by the nets it joins on the p and n side of its integrator
+CAPACITORS = {
+    "cs1": ("integrator1", ("BP", "TP"), ("BN", "TN")),
+    "ci1": ("integrator1", ("SN", "X1P"), ("SP", "X1N")),
+    "cg": ("integrator1", ("GAP", "GBP"), ("GAN", "GBN")),
+    "cs2a": ("integrator2", ("AP", "TP"), ("AN", "TN")),
+    "cs2b": ("integrator2", ("BP", "UP"), ("BN", "UN")),
+    "ci2": ("integrator2", ("SN", "X2P"), ("SP", "X2N")),
+}
+
+
+def drawn_capacitors(circuit, nets):
+    """The cap_cmim instances of a circuit that join the two nets, as their size parameters."""
+    found = []
+    for line in (ROOT / "circuits" / f"{circuit}.spice").read_text().splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0].lower().startswith("x") and words[3] == "cap_cmim":
+            if {words[1].upper(), words[2].upper()} == {net.upper() for net in nets}:
+                found.append(" ".join(words[4:]))
+    if not found:
+        raise RunError(f"circuits/{circuit}.spice has no cap_cmim between {nets[0]} and {nets[1]}")
+    return found
+
+
+def capacitor_deck(header):
+    """Each loop capacitor as drawn in the integrators, driven at 1 MHz from one plate."""
+    lines = ["loop capacitors as drawn, at the corner", f".include {header}"]
+    measures = []
+    for name, (circuit, *sides) in CAPACITORS.items():
+        for side, nets in zip("pn", sides):
+            node = f"{name}{side}"
+            lines.append(f"v{node} {node} 0 dc 0 ac 1")
+            for index, size in enumerate(drawn_capacitors(circuit, nets)):
+                lines.append(f"x{node}_{index} {node} 0 cap_cmim {size}")
+            measures += [f"let {node}_ff = -1e15*imag(v{node}#branch)/(2*pi*1e6)", f"echo {node}_ff = $&{node}_ff"]
+    lines += [".control", "ac lin 1 1meg 1meg", *measures, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def corner():
+    try:
+        values = {name: float(os.environ[f"SIGNOFF_{name.upper()}"]) for name in ("temp", "vdd", "fclk", "vrefp", "vrefn")}
+    except KeyError as missing:
+        raise RunError(f"{missing.args[0]} is not set")
+    except ValueError as error:
+        raise RunError(f"a corner parameter is not a number: {error}")
+    return values
+
+
+def loop_parameters(folder, header, netlist, window=True):
+    """Loop, OTA and capacitor parameters at the corner, from the block decks."""
+    where = corner()
+    params = {
+        "fclk": where["fclk"],
+        "vfs": where["vrefp"] - where["vrefn"],
+        "vdd": where["vdd"],
+        "temp_c": where["temp"],
+    }
+
+    place = folder / "capacitors"
+    place.mkdir(exist_ok=True)
+    caps = modulator_run.simulate(place / "capacitors.sp", capacitor_deck(header))
+    for name in CAPACITORS:
+        params[name] = (figure(caps, f"{name}p_ff") + figure(caps, f"{name}n_ff")) / 2 * 1e-15
+
+    _, ota1 = run_block(folder, "ota1_ac.sp", header, netlist)
+    params["gain1"] = 10 ** (figure(ota1, "gain_db") / 20)
+    params["fu1"] = figure(ota1, "ugf_mhz") * 1e6
+    _, ota2 = run_block(folder, "ota2_ac.sp", header, netlist)
+    params["gain2"] = 10 ** (figure(ota2, "gain_db") / 20)
+    params["fu2"] = figure(ota2, "ugf_mhz") * 1e6
+
+    if window:
+        _, clocks = run_block(folder, "nonoverlap.sp", header, netlist)
+        params["window"] = figure(clocks, "window2_ns") * 1e-9
+    else:
+        # half a clock stands in for the p2 window, which settles to 1e-7 either way
+        params["window"] = 0.5 / params["fclk"]
+
+    place, noise = run_block(folder, "ota1_noise.sp", header, netlist)
+    params["cp1"] = figure(noise, "cin_pf") * 1e-12
+    try:
+        fit = flicker_fit.figures(place / "noise.txt", params["fclk"])
+    except MeasureError as error:
+        raise RunError(str(error))
+    params["white1"] = fit["white_v2hz"]
+    for name, value in fit.items():
+        if name.startswith("flicker_pole_") or name.startswith("flicker_gain_"):
+            params[name] = value
+    params["flicker_inband_v2"] = fit["flicker_inband_v2"]
+    params["flicker_fit_err_db"] = fit["flicker_fit_err_db"]
+
+    _, ota2_offset = run_block(folder, "ota2_offset.sp", header, netlist)
+    params["vos2"] = figure(ota2_offset, "offset2_mv") * 1e-3
+    return params
+
+
+def trimmed_offset(folder, header, netlist):
+    """The code that the DC rule finds without mismatch, and OTA1's offset there with CAL low."""
+    _, trim = run_block(folder, "ota1_trim.sp", header, netlist)
+    code = modulator_run.trim_code(trim, "code")
+    return code, figure(trim, "offset_mv") * 1e-3
+
+
+MODEL_KEYS = {"flicker_inband_v2", "flicker_fit_err_db"}
+
+
+def write_parameters(path, params):
+    with open(path, "w") as handle:
+        for name, value in params.items():
+            if name not in MODEL_KEYS:
+                handle.write(f"{name} {value:.12g}\n")
+
+
+# the model in icarus
+
+def compile_model(folder, sources, name):
+    if not shutil.which("iverilog") or not shutil.which("vvp"):
+        raise RunError("iverilog or vvp is not on PATH")
+    binary = folder / f"{name}.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RunError(f"iverilog failed on {name}: {(result.stderr or result.stdout).strip()[:300]}")
+    return binary
+
+
+def simulate_model(folder, binary, args, log):
+    result = subprocess.run(["vvp", "-n", str(binary), *args], cwd=folder, capture_output=True, text=True)
+    (folder / log).write_text(result.stdout + result.stderr)
+    text = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"^(FATAL|ERROR|error)", text, re.MULTILINE):
+        raise RunError(f"model run failed, see {folder / log}")
+    return text
+
+
+def read_bits(path, count):
+    try:
+        bits = spectrum.read_bits(path)
+    except MeasureError as error:
+        raise RunError(str(error))
+    if len(bits) != count:
+        raise RunError(f"{path} holds {len(bits)} bits, {count} expected")
+    return bits
+
+
+def stream(folder, binary, params_path, out, clocks, settle, code, noise, seed=1, level=0.0, amplitude=0.0, bin=0):
+    simulate_model(folder, binary, [
+        f"+params={params_path}", f"+out={out}", f"+clocks={clocks}", f"+settle={settle}",
+        f"+code={code}", f"+noise={int(noise)}", f"+seed={seed}", f"+level={level:.9g}",
+        f"+amplitude={amplitude:.9g}", f"+bin={bin}"], pathlib.Path(out).with_suffix(".log").name)
+    return read_bits(folder / out, clocks)
+
+
+# benches
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def printed_parameters(params, code, offset):
+    return {
+        "gain1_db": 20 * math.log10(params["gain1"]),
+        "fu1_mhz": params["fu1"] / 1e6,
+        "gain2_db": 20 * math.log10(params["gain2"]),
+        "fu2_mhz": params["fu2"] / 1e6,
+        "window_ns": params["window"] * 1e9,
+        "cs1_pf": params["cs1"] * 1e12,
+        "ci1_pf": params["ci1"] * 1e12,
+        "cg_ff": params["cg"] * 1e15,
+        "cs2a_pf": params["cs2a"] * 1e12,
+        "cs2b_pf": params["cs2b"] * 1e12,
+        "ci2_pf": params["ci2"] * 1e12,
+        "cp1_pf": params["cp1"] * 1e12,
+        "white_nv": math.sqrt(params["white1"]) * 1e9,
+        "flicker_v2": params["flicker_inband_v2"],
+        "flicker_fit_err_db": params["flicker_fit_err_db"],
+        "ktc_v2": 4 * BOLTZMANN * (params["temp_c"] + 273.15) / (params["cs1"] * OSR),
+        "trim_code": code,
+        "offset_mv": offset * 1e3,
+        "offset2_mv": params["vos2"] * 1e3,
+    }
+
+
+def sine(header, netlist, folder):
+    params = loop_parameters(folder, header, netlist)
+    code, offset = trimmed_offset(folder, header, netlist)
+    params[f"vos_{code}"] = offset
+    write_parameters(folder / "params.txt", params)
+
+    binary = compile_model(folder, [MODEL, STREAM], "stream")
+    records = []
+    for index, bin in enumerate(spectrum.TONE_BINS, 1):
+        stream(folder, binary, "params.txt", f"tone{index}.txt", RECORD, SETTLE, code,
+               noise=True, seed=index, amplitude=AMPLITUDE, bin=bin)
+        records.append((folder / f"tone{index}.txt", bin))
+    try:
+        result = spectrum.figures(records, params["fclk"])
+    except MeasureError as error:
+        raise RunError(str(error))
+    print_figures(result)
+    print_figures(printed_parameters(params, code, offset))
+    return 0
+
+
+def density_error_pct(bits, share, settle=AGREE_SETTLE, count=AGREE_COUNT):
+    """Ones-density error in % of full scale, counted as mod_dc25 counts it."""
+    try:
+        return density.ones_density(bits, settle, count, share)["density_err_pct"]
+    except MeasureError as error:
+        raise RunError(str(error))
+
+
+def agreement(model, transistor):
+    """Density difference, first differing clock and lag of best match, model against transistors."""
+    result = {
+        "diff_pct": density_error_pct(model, AGREE_SHARE) - density_error_pct(transistor, AGREE_SHARE),
+        "model_density_err_pct": density_error_pct(model, AGREE_SHARE),
+        "density_err_pct": density_error_pct(transistor, AGREE_SHARE),
+        "first_differing_clock": next((n for n, (a, b) in enumerate(zip(model, transistor)) if a != b), len(model)),
+    }
+    # an undecided lag leaves lag_clocks out, so its row has no value, while the
+    # density agreement still stands
+    try:
+        result["lag_clocks"], result["lag_matches"] = lag.best_lag(model, transistor, LAG_CLOCKS)
+    except MeasureError as error:
+        print(f"lag: {error}", file=sys.stderr)
+    return result
+
+
+def agree(header, netlist, folder):
+    figures, rows = modulator_run.transient(AGREE_SHARE, header, netlist, folder)
+    code = figures["trim_code"]
+    transistor = density.counted_bits(rows, AGREE_SETTLE + AGREE_COUNT)[0]
+
+    params = loop_parameters(folder, header, netlist)
+    found, offset = trimmed_offset(folder, header, netlist)
+    if found != code:
+        raise RunError(f"ota1_trim found code {found}, the modulator's trim deck {code}")
+    params[f"vos_{code}"] = offset
+    write_parameters(folder / "params.txt", params)
+
+    binary = compile_model(folder, [MODEL, STREAM], "stream")
+    model = stream(folder, binary, "params.txt", "model_bits.txt", AGREE_SETTLE + AGREE_COUNT, 0, code,
+                   noise=False, level=AGREE_SHARE)
+    (folder / "transistor_bits.txt").write_text("".join(f"{bit}\n" for bit in transistor))
+
+    print_figures(agreement(model, transistor))
+    print(f"power_uw = {figures['power_uw']:.6g}")
+    print_figures(printed_parameters(params, code, offset))
+    return 0
+
+
+def search_rule(table):
+    code = 0
+    for bit in range(5, -1, -1):
+        if table[code | 1 << bit] > 0:
+            code |= 1 << bit
+    return code
+
+
+def rule_path(code):
+    """The trial codes that the binary search visits on its way to code."""
+    return [(code >> bit + 1 << bit + 1) | 1 << bit for bit in range(5, -1, -1)]
+
+
+def codes_include(codes):
+    # ngspice loses a .control on the first line of an included file, so a comment leads
+    lines = ["* offsets at the listed codes with cal high", ".control", "setplot const", "op", "let high = @vdd[dc]", 'set high = "$&high"', "setplot const",
+             "alter vshift dc = 0", "alter vcal dc = $high"]
+    for code in codes:
+        lines.append(f"* code {code}")
+        for bit in range(5, -1, -1):
+            lines.append(f"alter vt{bit} dc = {'$high' if code >> bit & 1 else 0}")
+        lines += ["op", "let vos = v(inp) - v(inn)", 'set vos = "$&vos"', "setplot const", f"echo vos_cal_{code} = $vos"]
+    lines += ["alter vcal dc = 0", ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def trim(header, netlist, folder):
+    """The DC rule on the sample, then the search logic on the model with the sample's offsets.
+
+    Offsets are simulated at each code that a search visits: the rule's own path
+    first, then any code that the model reports it was run without.
+    """
+    runs = []
+    table = {}
+
+    def sweep(codes):
+        extra = []
+        if codes:
+            include = folder / "ota1_trim" / f"codes{len(runs)}.inc"
+            include.parent.mkdir(exist_ok=True)
+            include.write_text(codes_include(codes))
+            extra = [include]
+        _, text = run_block(folder, "ota1_trim.sp", header, netlist, extra, stem=f"ota1_trim{len(runs)}")
+        runs.append(text)
+        found = modulator_run.trim_code(text, "code")
+        if found != modulator_run.trim_code(runs[0], "code"):
+            raise RunError("the DC rule found different codes in two runs of one sample")
+        for code in codes:
+            table[code] = figure(text, f"vos_cal_{code}")
+        return found
+
+    code_rule = sweep([])
+    sweep(rule_path(code_rule))
+    if search_rule(table) != code_rule:
+        raise RunError(f"the DC rule found {code_rule}, the same rule on its swept offsets {search_rule(table)}")
+
+    params = loop_parameters(folder, header, netlist, window=False)
+    binary = compile_model(folder, [MODEL, *SEARCH], "search")
+    codes = {}
+    for noise in (False, True):
+        for attempt in range(64):
+            for code, value in table.items():
+                params[f"vos_cal_{code}"] = value
+            write_parameters(folder / "params.txt", params)
+            text = simulate_model(folder, binary, ["+params=params.txt", f"+noise={int(noise)}", "+seed=7"],
+                                  f"search_noise{int(noise)}_{attempt}.log")
+            missing = sorted({int(code) for code in re.findall(r"^missing offset: code (\d+) cal 1$", text, re.MULTILINE)})
+            if not missing:
+                break
+            sweep(missing)
+        else:
+            raise RunError("the search kept asking for offsets that were not simulated")
+        codes[noise] = modulator_run.trim_code(text)
+
+    print_figures({
+        "code_diff": codes[False] - code_rule,
+        "code_rule": code_rule,
+        "code_search": codes[False],
+        "code_search_noisy": codes[True],
+        "disagreements_noisy": int(codes[True] != code_rule),
+        "codes_simulated": len(table),
+        "offset_untrimmed_mv": figure(runs[0], "offset_untrimmed_mv"),
+        "offset_trimmed_mv": figure(runs[0], "offset_mv"),
+        "offset2_mv": params["vos2"] * 1e3,
+    })
+    return 0
+
+
+BENCHES_BY_NAME = {"sine": sine, "agree": agree, "trim": trim}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("bench", choices=sorted(BENCHES_BY_NAME))
+    args = parser.parse_args(argv)
+    try:
+        paths = [os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")]
+    except KeyError as missing:
+        print(f"error: {missing.args[0]} is not set; run this from signoff", file=sys.stderr)
+        return 1
+    header, netlist, folder = (pathlib.Path(path).resolve() for path in paths)
+    try:
+        return BENCHES_BY_NAME[args.bench](header, netlist, folder)
+    except (RunError, MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"error: {error.filename}: {error.strerror}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
