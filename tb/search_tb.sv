@@ -1,0 +1,42 @@
+`timescale 1ns/1ps
+
+module search_tb;
+
+  localparam int LIMIT = 40000;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic bs, cal, rsti, done;
+  logic [5:0] trim;
+  real vin = 0.0;
+  real period;
+  int clocks;
+
+  trim_search search (.clk, .rst_n, .bs, .trim, .cal, .rsti, .done);
+  modulator_model macro (.clk, .rsti, .cal, .trim, .vin, .bs);
+
+  initial begin
+    #0.001;
+    period = 1e9 / macro.fclk;
+    forever begin
+      #(period / 2) clk = 1'b1;
+      #(period / 2) clk = 1'b0;
+    end
+  end
+
+  // input shorted; reset released between edges
+  initial begin
+    repeat (4) @(negedge clk);
+    rst_n = 1'b1;
+    clocks = 0;
+    while (done !== 1'b1 && clocks < LIMIT) begin
+      @(posedge clk);
+      clocks++;
+    end
+    if (done !== 1'b1) $fatal(1, "search not done after %0d clocks", LIMIT);
+    $display("trim_code = %0d", trim);
+    $display("search_clocks = %0d", clocks);
+    $finish;
+  end
+
+endmodule
