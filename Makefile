@@ -1,7 +1,7 @@
 CONFIG := signoff/modulator.toml
 PYTHON ?= python3
 
-.PHONY: all run test signoff comparator crossings layout layout-rules layout-plot clean
+.PHONY: all run test signoff comparator crossings sar flow layout layout-rules layout-plot model-records plots model-verilator clean
 
 all: test
 
@@ -23,6 +23,15 @@ comparator:
 crossings:
 	tools/crossings.sh
 
+# trim search testbench on the model, and the reset test
+sar:
+	signoff sim $(CONFIG) sar_bench --corner tt -j 1
+	signoff sim $(CONFIG) sar_reset --corner tt -j 1
+
+# stock openroad flow on the trim search logic, into build/flow
+flow:
+	tools/sar_flow.sh
+
 # drawn first ota, and its picture for the documents
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ota1.py
@@ -33,6 +42,21 @@ layout-rules: layout
 
 layout-plot: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py
+
+# sndr against input and overload recovery, from the tt parameters of a fresh model_sine run
+model-records: layout
+	signoff sim $(CONFIG) model_sine --corner tt -j 1 --out build/records
+	$(PYTHON) tools/model_records.py build/records/spec/model_sine/tt --work build/records/model --jobs 2
+
+# datasheet plots; sndr_amplitude.png is redrawn from doc/model_records.csv
+plots: layout
+	signoff sim $(CONFIG) model_sine --corner tt -j 1 --out build/plots/sine
+	signoff sim $(CONFIG) ota1_ac trim_range --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 1 --out build/plots/blocks
+	$(PYTHON) tools/plots.py build/plots
+
+# the model built by verilator, compared bit for bit with icarus
+model-verilator:
+	$(PYTHON) tools/model_verilator.py --work build/verilator --jobs 2
 
 clean:
 	rm -rf build

@@ -344,3 +344,158 @@ Power measure
    A ``.meas ... param=`` line that scaled the averaged supply current was
    evaluated a second time after the transient and printed ``failed``. Power is
    now computed in the control section from the averaged current.
+
+Transient CPU time
+   A whole-modulator run took 22 to 26 CPU minutes on this machine, against
+   the plan's 12. ngspice's own statistics (``rusage all``) on a copy of
+   mod_dc25 that stops 48 clocks after the release of RSTI show where the time
+   goes. At tt the circuit has 1864 equations, and device evaluation takes 90%
+   of the analysis time against 7% for factoring and solving, so the cost
+   follows the number of Newton iterations, 187,569 over 50,111 time points,
+   of which 13,301 were rejected by the truncation test. No step was cut for
+   want of convergence (``itl4=30`` gave the identical run). After the release
+   about 460 points are accepted each clock. About 330 of them fall within
+   8 ns of a clock edge, in three bursts at about 1, 3 and 6 ns while the logic
+   switches, about 50 in the next 22 ns, and about 70 fill the rest of the
+   clock at the 5 ns step bound. ff_hot gives the same counts.
+
+   The steps in those bursts are set by small devices whose charges lie under
+   ``chgtol`` (1e-14 C), so the truncation test works to that floor rather than
+   to reltol. Looser settings from 100 ns after the release were compared on
+   the 48-clock copy at tt with a run at ``chgtol=1e-15``, by the integrator
+   outputs 1 ns before each rising clock edge. Iterations are for the whole
+   copy, whose supply ramp and reset (12.5 us) are unchanged, and the errors
+   are the largest over the 48 clocks.
+
+   ============================  ==========  ========  ========
+   Setting after the release     Iterations  x1 error  x2 error
+   ============================  ==========  ========  ========
+   none (present deck)           1.00        5.8 uV    67 uV
+   trtol 14                      0.90        3.8 uV    74 uV
+   chgtol 3e-14                  0.87        2.3 uV    98 uV
+   chgtol 5e-14                  0.83        6.7 uV    152 uV
+   chgtol 1e-13                  0.79        6.9 uV    685 uV
+   chgtol 5e-14 and trtol 14     0.80        9.4 uV    700 uV
+   ============================  ==========  ========  ========
+
+   ``vntol=1e-5`` saved under 1%. A step bound of 10 or 20 ns saved 2 to 3%
+   of the iterations, but it can only be set from time zero, and like trtol 14
+   from time zero it flipped the first decision after the release. During
+   reset the comparator alternates on the shorted x2, and a change of step
+   during start-up can shift that alternation by one clock, and with it every
+   later bit. The looser setting is therefore applied only after the release.
+   ngspice's ``option`` command reaches a resumed analysis only when ``run``
+   started it from a ``.tran`` card. After a control-line ``tran`` the resumed
+   run kept the old chgtol. Stopping and resuming alone moved x2 by up to
+   51 uV over the 48 clocks and kept every bit.
+
+   chgtol 1e-13 stopped on a time step too small at full length at tt
+   (59.2 us, node clk), and chgtol 5e-14 with trtol 14 in the short copy at
+   ff_hot (16.0 us, clk), so neither was kept. The second run went through
+   when only its output was changed (every node saved from 16.005 us), so these
+   stops depend on the exact sequence of steps. reltol 3e-4 also stopped at
+   node clk. chgtol 1e-13 was not run to the end at the other corners.
+
+   The deck raises chgtol to 5e-14 from 100 ns after the release. Each pair
+   below was started together on this machine while other simulations shared
+   it, and CPU is the user plus system time of ``signoff sim`` (trim deck and
+   transient). Iterations are relative to the present deck, power is in uW,
+   and the bitstreams were compared clock by clock over all 289 clocks after
+   the release. The crossing is ff, 1.08 V, 105 C with bcs passives and the
+   OTA1 schematic, as ``make crossings`` runs it.
+
+   ==================  ==========  =========  ================  ====  ============  ===========  ==================
+   Bench and corner    CPU before  CPU after  Iterations after  Ones  Power before  Power after  Clocks that differ
+   ==================  ==========  =========  ================  ====  ============  ===========  ==================
+   mod_dc25, tt        1301 s      968 s      0.74              160   305.444       305.436      0
+   mod_dc25, ss_cold   1533 s      1066 s     0.71              159   241.207       241.201      0
+   mod_dc25, ss_hot    1439 s      1062 s     0.75              160   281.787       281.786      0
+   mod_dc25, ff_hot    1312 s      991 s      0.77              160   425.750       425.801      0
+   mod_dcm50, tt       1448 s      1109 s     0.74              64    305.414       305.407      0
+   mod_dc25, crossing  1120 s      877 s      0.76              160   338.258       338.258      0
+   ==================  ==========  =========  ================  ====  ============  ===========  ==================
+
+   A run now takes 15 to 19 CPU minutes on this machine, still over the
+   plan's 12.
+
+Behavioural model
+-----------------
+
+First counted bit
+   The model first decided 1 when the second integrator sat exactly at zero,
+   as it does while RSTI is held. The transistor comparator at tt decides 0
+   there, so the model's first counted bit differed from the bitstream of
+   mod_dc25 and the two streams only fell in step after four clocks. The
+   model now decides 1 only for a positive x2. With the nominal parameters of
+   the ideal loop it then followed the tt bitstream of mod_dc25 in a CI run
+   (OTA1 extracted) exactly for the first 120 counted clocks, and the loop
+   equations exactly for the whole record (tools/tests/test_model.py).
+
+Control section on the first line of an included file
+   ngspice dropped a ``.control`` that stood on the first line of an included
+   file, so the trim agreement bench's generated code list ran nothing and
+   printed empty offsets. The generated file now starts with a comment line.
+
+Cost of the trim agreement
+   The first trim_agree swept all 64 codes with an operating point each, and
+   took 41 CPU seconds a sample (``signoff sim`` at tt, two samples, OTA1
+   extracted), 27 of them in the sweep, because every
+   ``op`` starts cold (0.4 s each on the extracted OTA1). A DC sweep of one
+   code source through behavioural bit sources instead took 218 s and stopped
+   at code 51. The bench now simulates the offset only at the codes that a
+   search visits: the DC rule's own path first, then any code that the model
+   reports it was run without, so the model search sees exactly what a full
+   table would give it. A sample takes about 18 CPU seconds in the same run.
+
+Noise generators
+   The model's Gaussian samples come from one xorshift stream per source,
+   so that switching one source off leaves the others unchanged and both
+   Icarus and Verilator draw the same numbers. Icarus spent about 14 us on a
+   sample, which made a noisy 24,600-clock record take 5.4 s (the model
+   alone in Icarus, on the parameters of a tt trim_agree sample). Keeping the
+   second Box-Muller value halved the draws, and the record took 3.3 s.
+
+Model SNDR under 72 dB at the hot corners
+   model_sine gives 71.8 dB at ss_hot and 71.7 dB at ff_hot for the worst of
+   its five tones, against 72 dB, and 72.1 dB at tt and 72.8 dB at ss_cold
+   (CI run of this revision). The noise-free model at the tt parameters gives
+   73.0 to 74.2 dB from tone to tone, so the circuit noise takes 1.4 to 2 dB:
+   OTA1's flicker noise (2.8e-10 V2 in band at tt against a budget of
+   0.7e-10), its sampled white noise (1.2e-10 against 0.8e-10) and kT/C
+   (2.6e-10). The shortfall is the one recorded under First OTA noise, whose
+   four attempts on the common-mode sinks are the first attempts on this
+   row. A further attempt retuned the loop on the model with the ff_hot
+   parameters and every noise source on, the same seeds at every point
+   (resonator g from 0.0008 to 0.0022, b2 from 0.2 to 0.3, 15 settings). The
+   worst tone ranged from 69.2 to 72.4 dB, and neighbouring settings
+   scattered by about 0.6 dB with the noise, so no setting is reliably better
+   than the present g = 0.0017 and b2 = 0.25 (71.6 dB in that scan). A lone
+   72.4 dB at g = 0.0012 fell to 71.8 and 70.9 dB at its neighbours. The
+   coefficients stay as drawn, and the row stays listed. The figure at tt
+   moves with the noise draw as well: a build of the model with other draws
+   gave 71.6 dB there.
+
+Early split of the bitstreams at ss_cold
+   In model_agree the model's bitstream follows the transistors' for the
+   first 79 clocks after the release of RSTI at tt and 23 at ss_hot, but only
+   10 at ss_cold, where the transistors decide 0 at a clock at which the
+   loop equations put x2 at +0.028 of full scale (17 mV). The input share of
+   0.25 makes the bitstream nearly periodic with 8 clocks, so after the split
+   lags -3 and +3 both match 40 of the first 64 clocks and no lag is decided.
+   The ones densities still agree (0.00 and -0.78 %FS, one count). The model
+   was run again on that corner's parameters with a comparator offset from
+   -30 to +30 mV and with each loop capacitor moved by 5% either way, and the
+   split stayed at clock 10 (or came sooner), so neither explains it.
+   A 40-clock copy of that transient at ss_cold, saving both integrator
+   outputs, shows why. From the first clock after the release x1 sits
+   2.4 mV below the model's value and stays there (2.4 to 2.6 mV over the
+   ten clocks), and x2 starts 5.4 mV low and falls a further 1.2 mV a clock,
+   which is a2 times the x1 error, until a decision near zero flips at clock
+   10. The steps themselves agree, so the transistors start from a small
+   differential charge left in the integrators when RSTI opens (Ci1 would
+   hold about 10 fC for the x1 error), which the model, starting from zero,
+   does not have. Its source in the reset switches or the first p2 after the
+   release is not located yet. In the trim search the same start shifts the
+   incremental estimate by about 2 x 2.4 mV / (a1 x 4096), or 5 uV at the
+   input, which is small against the 0.85 mV step. The lag row is listed.
+

@@ -42,7 +42,8 @@ yet, and the item is listed in ``signoff/pending``.
        and in-band flicker noise, OTA2 gain of at least 46 dB at every corner.
      - model_sine at every corner; ota2_ac gain (own row ota2_gain)
      - open: OTA2 gain met at every corner; OTA1 noise misses both budgets
-       (R14); the model is not built
+       (R14), so model_sine gives 72.1 and 72.8 dB at tt and ss_cold but
+       71.8 and 71.7 dB at ss_hot and ff_hot (listed)
    * - R3
      - The trim agreement compared a noisy, offset model search with a
        noiseless DC sweep, which disagrees in 11 to 50% of seed sets with no
@@ -51,7 +52,9 @@ yet, and the item is listed in ``signoff/pending``.
      - The binding comparison runs the model with its noise and OTA2 offset
        off; a run with both on only prints its count of disagreements.
      - trim_agree
-     - not built
+     - met: with noise and OTA2's offset off, the search on the model lands
+       on the DC rule's code in all 64 samples; with both on, the printed
+       disagreements are 2 of 64
    * - R4
      - The summing-node common mode follows the input common mode one for
        one, so a wide input common-mode range moves the tail-less pair's
@@ -84,7 +87,9 @@ yet, and the item is listed in ``signoff/pending``.
      - Both runs hold RSTI through start-up and release it on the same clock,
        and the model runs without noise.
      - model_agree
-     - not built; the transistor decks already release RSTI as required
+     - met: the model starts from the transistor run's release with its
+       noise off, and the ones densities agree within one count at every
+       corner
    * - R8
      - One clock of slip between the logic's count and the circuit shifts the
        incremental estimate by 0.29 mV and mis-trims about a third of parts.
@@ -92,7 +97,10 @@ yet, and the item is listed in ``signoff/pending``.
      - The count starts on a stated clock after RSTI is released; the model
        copies the circuit's timing; the agreement bench reports the lag.
      - model_agree lag; sar_bench count window
-     - not built; the transistor decks count from the stated clock
+     - open: the logic counts from the stated clock and sar_bench checks every
+       window; model_agree finds the best match at lag 0 at tt, ss_hot and
+       ff_hot (own row model_lag), but at ss_cold the bitstreams split at
+       clock 10 and no lag is decided (listed)
    * - R9
      - With trim and pair currents both from the constant-gm bias, the step
        falls below the span needed at ss_cold and grows 1.5 times at ff_hot.
@@ -125,7 +133,8 @@ yet, and the item is listed in ``signoff/pending``.
        and after any clock stop. The whole-modulator decks start every node
        at 0 V and hold RSTI for 32 running clocks.
      - mod_dc25, mod_dcm50; sar_bench
-     - rule in the decks; the search logic is not built
+     - met in the decks and the logic: RSTI is held for 34 running clocks
+       after rst_n is released, also after a clock stop (sar_bench)
    * - R12
      - The clock phase at which RSTI falls was not stated, so logic, model and
        transistors can each start counting one clock apart.
@@ -133,8 +142,9 @@ yet, and the item is listed in ``signoff/pending``.
      - RSTI falls just after a rising CLK edge, and BS read at the next
        rising edge is the first counted clock.
      - mod_dc25, mod_dcm50 (the ones-density script counts from that edge);
-       model_agree lag
-     - fixed in the decks; logic and model not built
+       model_agree lag; sar_bench
+     - fixed in the decks, the logic and the model; model_agree lag 0 at
+       three corners, undecided at ss_cold (R8)
    * - R13
      - The 72 dB SNDR row passes at ff_hot only for a favourable tone: the
        ideal loop gives 73.0 to 74.3 dB depending on the tone.
@@ -144,7 +154,9 @@ yet, and the item is listed in ``signoff/pending``.
      - model_sine
      - open: an ideal-loop scan (five tones, b2 from 0.2 to 0.3, notch at
        11.8 to 15.5 kHz) found no better set; worst tone 72.9 dB for the
-       current loop
+       current loop. A scan on the model at ff_hot with every noise source on
+       (g 0.0008 to 0.0022, b2 0.2 to 0.3) found none that holds from seed to
+       seed. model_sine reports the worst of five tones
    * - R14
      - OTA1's common-mode sinks carry the whole pair current with about 0.8 of
        its transconductance in 29 um2, so OTA1 adds 4.3e-10 V2 of flicker and
@@ -219,7 +231,9 @@ yet, and the item is listed in ``signoff/pending``.
      - Allowance of 1.5e-10 V2 in all; capacitor values at each corner come
        from a simulation.
      - ota1_noise (it measures Ci1 and Cs1 at the corner); model_sine
-     - open with R14; the model is not built
+     - the model takes every loop capacitor from an AC run of the
+       integrators' capacitors as drawn, at the corner (0.90 pF Cs1 at
+       ff_hot); the allowance is open with R14
    * - R22
      - A layout fault that moves a finger out of the common centroid fails
        nothing.
@@ -235,5 +249,7 @@ yet, and the item is listed in ``signoff/pending``.
      - moderate
      - Every measurement script gets all four kinds of test.
      - the scripts' own tests in make test
-     - built for the noise figures (known density against the sampled-noise
-       formula); the spectrum and lag scripts come with the model
+     - built: the noise figures (known density against the sampled-noise
+       formula), the spectrum script (known SNR, a factor of 2, five unequal
+       tones in both orders) and the lag script (+1 and -1 with their sign,
+       ties refused)

@@ -1,0 +1,493 @@
+Trimmed second-order delta-sigma modulator
+==========================================
+
+The macro is a fully differential, second-order, 1-bit switched-capacitor
+delta-sigma modulator for on-die voltage and temperature telemetry, on IHP
+SG13G2 with sg13_lv transistors, cap_cmim capacitors and rppd resistors. It
+converts a differential input within a full scale of +-0.6 V into a
+bitstream BS at the clock rate of 2.56 MHz, whose ones density follows the
+input. A decimation filter outside the macro takes the in-band signal up to
+20 kHz (oversampling ratio 64). A 6-bit current DAC trims the offset of the
+first integrator's OTA, and a small block of logic finds the trim code in
+production with the modulator itself as the comparator.
+
+Function
+--------
+
+Both integrators delay by one clock. In units of the full scale
+VREFP - VREFN, the loop is
+
+.. code-block:: text
+
+   x1[n+1] = x1[n] + a1 u[n] - b1 y[n] - g x2[n]
+   x2[n+1] = x2[n] + a2 x1[n] - b2 y[n]
+   y[n]    = sign(x2[n])
+
+with a1 = b1 = 0.25, a2 = 0.5, b2 = 0.25 and g = 0.0017. The resonator term g
+moves the two zeros of the noise transfer function from DC to about 11.8 kHz.
+While CAL is high the resonator path is open and half a trim step of current
+is added, so that the trim search rounds.
+
+.. code-block:: text
+
+               CLK      RSTI  CAL            TRIM[5:0]
+                |         |    |                 |
+           +----v---------v----v---+             |
+           |      nonoverlap       |  p1 p2 p1e p2e, DAC phases, reset, cal
+           +--+--------------+-----+
+              |              |                   |
+    VIP ---+--v--------------|---------+   +-----v----+
+           | integrator1     |         |   | trimdac  |
+    VIN ---+  Cs1 1 pF, Ci1 4 pF, Cg   +---+ into ota1|
+           |  ota1 (CMFF, Miller)      |   +----------+
+           +------------+--------------+
+                        | x1                     +---------+
+           +------------v--------------+   x2    |compara- |
+           | integrator2               +-------->|tor      +---> BS
+           |  Cs2a 0.4, Cs2b 0.2,      |         |StrongARM|
+           |  Ci2 0.8 pF, ota2         |<--+     +----+----+
+           +---------------------------+   |          | y
+                ^            ^             +-- x2 to Cg (integrator1)
+           VREFP VREFN VCM   bias: VCMI1, VCMI2, bias currents
+
+The first OTA is pseudo-differential. Its tail-less NMOS input pair drives
+the first-stage outputs directly, a half-size replica pair senses the input
+common-mode current, and sinks on that common-mode node subtract it from both
+outputs. A Miller output stage and a current-compared output CMFB with a slow
+integral path follow. The second OTA is a two-stage Miller OTA with CMFB, the
+comparator is a StrongARM latch with a set-reset latch, and the switches are
+transmission gates driven by a cross-coupled non-overlap generator. All
+capacitors are cap_cmim and sampling is bottom-plate.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - Pin
+     - Direction
+     - Use
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+   * - CLK
+     - input
+     - 2.56 MHz, 50% duty; high is phase p1 (sampling), low is p2
+       (integration)
+   * - VIP, VIN
+     - input
+     - differential input, common mode VCM +-20 mV
+   * - VREFP, VREFN, VCM
+     - input
+     - reference, 0.9, 0.3 and 0.6 V
+   * - TRIM[5:0]
+     - input
+     - trim code; reset code 100000; a higher code lowers the input offset
+   * - CAL
+     - input
+     - high during the trim search: opens the resonator path and adds half a
+       trim step
+   * - RSTI
+     - input
+     - high resets both integrators
+   * - BS
+     - output
+     - bitstream, 1 for a positive decision
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Condition
+     - Range
+   * - Supply VDD
+     - 1.08 to 1.32 V
+   * - Temperature
+     - 0 to 105 C
+   * - Clock
+     - 2.56 MHz, 50% duty, 1 ns edges, 50 ohm source
+   * - Reference
+     - VREFP 0.9 V, VREFN 0.3 V, VCM 0.6 V, each from 50 ohm
+   * - Input
+     - differential within +-0.6 V, common mode VCM +-20 mV, 1 kohm source
+       per input
+   * - BS load
+     - 20 fF
+
+The corners used throughout are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C,
+wcs passives), ss_hot (ss, 1.08 V, 105 C, wcs) and ff_hot (ff, 1.32 V,
+105 C, bcs).
+
+Timing
+------
+
+CLK high is p1. In p1 both integrators sample and the comparator evaluates
+x2 as p1 rises; in p2 both integrators integrate and the DAC switches follow
+the latched decision. The non-overlap generator leaves 2 to 8 ns between the
+phases. BS is valid from 40 ns after CLK rises until the next rising edge, so
+logic samples it on the rising edge of CLK.
+
+RSTI shorts the outputs and the summing nodes of each integrator pairwise.
+It must be held from power-up until the bias has settled, and for at least
+32 running clocks after any stop of CLK, so that the summing-node common
+modes recover. RSTI is released just after a rising edge of CLK, and BS
+sampled at the next rising edge is the first clock of a measurement. That
+first bit was decided while the integrators were still reset.
+
+Electrical characteristics
+--------------------------
+
+Figures come from the CI run recorded in the README, with ``signoff run
+signoff/modulator.toml``. Minimum and maximum are taken over the four corners,
+and over the 16 fixed-seed mismatch samples where the row has them; typical
+is tt. Source names what was simulated: transistors means OTA1 from its
+extracted layout (capacitance only) with every other block as its
+transistor schematic, and model means the real-number model with
+parameters from block runs at the same corner. Noise figures of OTA1 are
+estimates from ``.noise``, because ngspice has no periodic noise analysis.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 9 12 12 15
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Bench
+     - Source
+   * - In-band SNDR, -6 dBFS, worst of five tones
+     - 71.7
+     - 72.1
+     - 72.8
+     - >= 72 dB
+     - model_sine
+     - model
+   * - Ones-density error, +25% of full scale, trimmed
+     - -0.78
+     - 0.00
+     - 0.00
+     - +-2 %FS
+     - mod_dc25
+     - transistors
+   * - Ones-density error, -50% of full scale, tt
+     -
+     - 0.00
+     -
+     - +-2 %FS
+     - mod_dcm50
+     - transistors
+   * - Model minus transistor ones density, +25%
+     - 0.00
+     - 0.00
+     - +0.78
+     - +-1.5 %FS
+     - model_agree
+     - model and transistors
+   * - Peak in-band SNDR, 5.12 kHz tone, tt (at -5 dBFS)
+     -
+     - 72.9
+     -
+     - dB
+     - make model-records
+     - model
+   * - Dynamic range, tt
+     -
+     - 80.9
+     -
+     - dB
+     - make model-records
+     - model
+   * - Recovery after 256 clocks at 1.3 times full scale, tt
+     -
+     - 29 to 30
+     -
+     - clocks
+     - make model-records
+     - model
+   * - Supply power while converting
+     - 241
+     - 305
+     - 426
+     - <= 500 uW at tt
+     - mod_dc25
+     - transistors
+   * - Trim search code less DC rule code, 16 samples
+     - 0
+     - 0
+     - 0
+     - 0
+     - trim_agree
+     - model and transistors
+   * - Trim search duration
+     -
+     - 24,640
+     -
+     - clocks
+     - sar_bench
+     - logic on the model
+   * - Input offset after trim
+     - -0.42
+     -
+     - 0.51
+     - +-1 mV
+     - ota1_trim
+     - transistors
+   * - Input offset at the reset code
+     - -1.75
+     -
+     - 1.25
+     - reported, mV
+     - ota1_trim
+     - transistors
+   * - Drift of the trimmed offset, 0 to 105 C
+     - -0.68
+     -
+     - 2.19
+     - reported, uV/C
+     - ota1_drift
+     - transistors
+   * - Trim step
+     - 0.84
+     - 0.84
+     - 0.94
+     - <= 1.1 mV
+     - trim_range
+     - transistors
+   * - Trim span below and above the reset code
+     - 25.9
+     -
+     - 30.2
+     - >= 20 mV
+     - trim_range
+     - transistors
+   * - OTA1 DC gain
+     - 64.9
+     - 68.6
+     - 68.6
+     - >= 60 dB
+     - ota1_ac
+     - extracted OTA1
+   * - OTA1 unity-gain frequency into its load
+     - 17.4
+     - 24.5
+     - 24.6
+     - >= 15 MHz
+     - ota1_ac
+     - extracted OTA1
+   * - OTA1 phase margin into its load
+     - 60.4
+     - 68.2
+     - 75.3
+     - >= 55 deg
+     - ota1_ac
+     - extracted OTA1
+   * - OTA1 CMRR at 100 kHz, worst sample, tt
+     - 40.7
+     -
+     -
+     - >= 40 dB
+     - ota1_cmrr
+     - extracted OTA1
+   * - OTA1 flicker noise, 20 Hz to 20 kHz
+     - 2.47e-10
+     - 2.77e-10
+     - 4.68e-10
+     - <= 0.7e-10 V2
+     - ota1_noise
+     - extracted OTA1
+   * - OTA1 sampled white noise in band
+     - 1.12e-10
+     - 1.19e-10
+     - 1.48e-10
+     - <= 0.8e-10 V2
+     - ota1_noise
+     - extracted OTA1
+   * - OTA2 DC gain
+     - 53.0
+     - 56.4
+     - 57.1
+     - >= 46 dB
+     - ota2_ac
+     - schematic
+   * - BS valid after CLK rises, 10 uV input
+     - 6.8
+     - 7.3
+     - 11.8
+     - <= 40 ns
+     - comparator
+     - schematic
+   * - Non-overlap gap
+     - 3.62
+     - 3.62
+     - 5.84
+     - 2 to 8 ns
+     - nonoverlap
+     - schematic
+   * - Bias settling after a 10 ns supply ramp
+     - 0.76
+     - 0.77
+     - 1.05
+     - <= 5 us
+     - bias_startup
+     - schematic
+
+Typical performance curves
+--------------------------
+
+The model's output spectrum at tt, with a 5.12 kHz tone at -6 dBFS, 2^16
+clocks and a Blackman-Harris window (model_sine's record, ``make plots``):
+
+.. image:: model_spectrum.png
+   :width: 600
+
+In-band SNDR against input amplitude at tt on the model, one 2^16-clock record
+for each input with every noise source on (``make model-records``). The
+peak is 72.9 dB at -5 dBFS, and the dynamic range 80.9 dB. After 256 clocks at
+1.3 times full scale the integrators return within their normal swing 29 to
+30 clocks after the input does.
+
+.. image:: sndr_amplitude.png
+   :width: 600
+
+OTA1's open-loop gain and phase into its integrating load at the four
+corners, on the extracted layout (ota1_ac, ``make plots``):
+
+.. image:: ota1_bode.png
+   :width: 600
+
+OTA1's input offset against trim code at the four corners, extracted, without
+mismatch (trim_range, ``make plots``):
+
+.. image:: trim_offset.png
+   :width: 600
+
+Offset trim
+-----------
+
+The trim DAC steers binary-weighted currents between the first-stage outputs
+of OTA1. Its unit current is a gate-source voltage across rppd, which follows
+the input pair's transconductance, so the input-referred step holds between
+0.84 and 0.94 mV over the corners. A higher code lowers the input offset.
+
+The trim code is found by ``trim_search`` (``rtl/trim_search.sv``), a
+successive approximation that runs with the input shorted and uses the
+modulator as an incremental converter. For each trial code it holds RSTI for
+four clocks, releases it, and over the next 4096 clocks forms S1, the sum of
+y (+1 for BS high), and S2, the running sum of S1. The trial bit is kept when
+S2 + 2·S1 is negative, which is the loop's own estimate of a positive offset
+at the trial code. The transistor DC sweep applies the same binary rule to
+the DC offset at each trial code, and trim_agree compares the two on every
+mismatch sample.
+
+The search logic's pins connect to the macro as follows. Every output is a
+register that changes just after a rising edge of CLK, and BS is sampled on
+the rising edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - Pin
+     - Direction
+     - Use
+   * - clk
+     - input
+     - CLK of the macro, 2.56 MHz
+   * - rst_n
+     - input
+     - low resets the search, asserted at any time, released with CLK
+       running
+   * - bs
+     - input
+     - BS of the macro
+   * - trim[5:0]
+     - output
+     - to TRIM[5:0]; the result once done is high
+   * - cal
+     - output
+     - to CAL, high from the first trial until done
+   * - rsti
+     - output
+     - to RSTI, high in reset and between trials
+   * - done
+     - output
+     - high once the code is found, until the next reset
+
+Tester sequence
+~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 60 32
+
+   * - Step
+     - Action
+     - Duration
+   * - 1
+     - Apply VDD, the reference and CLK. Short VIP to VIN at VCM.
+     - until the bias settles, at least 5 us
+   * - 2
+     - Hold rst_n of the search logic low with CLK running. The logic holds
+       RSTI high, CAL low and TRIM at 100000.
+     - at least 2 clocks
+   * - 3
+     - Release rst_n. The logic holds RSTI for 34 running clocks, then
+       tries bits 5 to 0: 4 clocks of reset, 4096 counted clocks and one
+       decision clock each, with CAL high.
+     - 24,640 clocks, 9.63 ms at 2.56 MHz
+   * - 4
+     - Read TRIM[5:0] once done is high; CAL and RSTI are then low and the
+       modulator converts.
+     -
+   * - 5
+     - After any stop of CLK, repeat from step 2.
+     -
+
+The logic's ports, registers, constraints and flow results are in the trim
+search logic document. Routed with the stock OpenROAD flow for ihp-sg13g2 at
+2.56 MHz with a 5% derate, it has no DRC violation apart from the die-level
+density rules, and setup and hold slack of 193.5 and 0.53 ns at the slow
+corner and 194.4 and 0.11 ns at the fast corner.
+
+Layout
+------
+
+.. image:: ota1_layout.png
+   :width: 500
+
+
+OTA1 is drawn by ``layout/ota1.py`` with the kit's PCells, 179 um by 193 um,
+with common-centroid input pairs, substrate ties within 12.4 um of every N+
+area, and every port labelled on metal. It has no DRC error and matches its
+schematic (41 devices, 12 ports). The other blocks are not drawn yet.
+
+Unmet figures
+-------------
+
+The following figures miss their limits and are listed in
+``signoff/pending``.
+
+- In-band SNDR on the model is 71.8 dB at ss_hot and 71.7 dB at ff_hot, under
+  the 72 dB limit. It meets the limit at tt (72.1 dB) and ss_cold (72.8 dB).
+  OTA1's noise is above its budget, and it is largest at the hot corners.
+- The lag at which the model's bitstream best matches the transistors' over
+  the first 64 clocks after RSTI is released is 0 at tt, ss_hot and ff_hot,
+  but undecided at ss_cold, where the transistors start a few millivolts
+  away from the model's reset state and the two bitstreams split at clock 10.
+  The ones densities agree within one count there.
+- The planted fault that draws the resonator capacitors ten times too large
+  takes the model to 52.5 dB at tt, but sign-off judges it by the whole SNDR
+  row, which already misses at two corners, so that fault stays open.
+- OTA1's flicker noise (2.5e-10 to 4.7e-10 V2 in band) and sampled white noise
+  (1.1e-10 to 1.5e-10 V2) exceed the project's own budgets of 0.7e-10 and
+  0.8e-10 V2.
+- OTA1's gain at +-0.41 V differential output falls to 57.1 dB at the corner
+  crossing ss, 1.08 V, 105 C with bcs passives, and to 59.2 dB at ff, 1.08 V,
+  105 C, under 60 dB. It is met at the four sign-off corners.

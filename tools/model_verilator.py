@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+"""The model built by Verilator and run by Icarus on the same arguments, compared bit for bit."""
+
+import argparse
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import model_run
+import spectrum
+from model_run import RunError
+
+ROOT = model_run.ROOT
+NOMINAL = ROOT / "tests" / "cases" / "model_nominal.txt"
+SOURCES = [model_run.MODEL, model_run.STREAM]
+CLOCKS = spectrum.RECORD_LENGTH
+
+
+def arguments(params, clocks=CLOCKS):
+    return [f"+params={params}", "+noise=1", "+seed=1", "+amplitude=0.5", f"+bin={spectrum.TONE_BINS[2]}",
+            f"+clocks={clocks}", f"+settle={model_run.SETTLE}", "+code=32"]
+
+
+def compare(first, second, count):
+    """The first clock at which two bit records differ, or None; both must hold count bits."""
+    a = model_run.read_bits(first, count)
+    b = model_run.read_bits(second, count)
+    return next((clock for clock, (x, y) in enumerate(zip(a, b)) if x != y), None)
+
+
+def build(folder, jobs):
+    if not shutil.which("verilator"):
+        raise RunError("verilator is not on PATH")
+    # the clock's half period is computed at run time, which verilator flags as a possible #0
+    command = ["verilator", "--binary", "--timing", "-Wno-ZERODLY", "-j", str(jobs), "--top-module", "stream_tb",
+               "-Mdir", str(folder / "obj"), *map(str, SOURCES)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    (folder / "build.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RunError(f"verilator failed, see {folder / 'build.log'}")
+    return folder / "obj" / "Vstream_tb"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--work", type=pathlib.Path, default=ROOT / "build" / "verilator")
+    parser.add_argument("--params", type=pathlib.Path, default=NOMINAL)
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args(argv)
+    folder = args.work.resolve()
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    run_arguments = arguments(args.params.resolve())
+
+    try:
+        binary = build(folder, args.jobs)
+        result = subprocess.run([str(binary), *run_arguments, "+out=verilator.txt"], cwd=folder,
+                                capture_output=True, text=True)
+        (folder / "verilator.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0 or "%Error" in result.stdout + result.stderr:
+            raise RunError(f"the verilator model failed, see {folder / 'verilator.log'}")
+        icarus = model_run.compile_model(folder, SOURCES, "stream")
+        model_run.simulate_model(folder, icarus, [*run_arguments, "+out=icarus.txt"], "icarus.log")
+        differs = compare(folder / "verilator.txt", folder / "icarus.txt", CLOCKS)
+    except RunError as error:
+        print(f"model_verilator: FAILED: {error}", file=sys.stderr)
+        return 1
+
+    if differs is not None:
+        print(f"model_verilator: FAILED: Verilator and Icarus differ first at counted clock "
+              f"{model_run.SETTLE + differs} (see {folder})", file=sys.stderr)
+        return 1
+    print(f"model_verilator: Verilator and Icarus agree on all {CLOCKS} bits ({' '.join(run_arguments[1:])})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

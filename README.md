@@ -42,6 +42,10 @@ netlist; every other block is a hand-written schematic.
         VREFP VREFN VCM   bias: VCMI1, VCMI2, 5 uA lines
 ```
 
+The datasheet, `doc/datasheet.rst`, is the reference for a user of the
+macro: pins, operating conditions, electrical characteristics, the trim
+search as a tester sequence, and the figures that are not met.
+
 ## Results
 
 Figures come from the last `.ci/run` of this revision on a clean clone
@@ -49,7 +53,9 @@ Figures come from the last `.ci/run` of this revision on a clean clone
 drawn, so every bench that holds it (ota1_ac, ota1_cmfb, ota1_cmrr,
 ota1_noise, trim_range, ota1_trim, ota1_drift and the whole-modulator runs)
 simulates its extracted netlist (capacitance only); every other block is the
-transistor schematic. No figure comes from the model, which is not built.
+transistor schematic. The model rows come from the real-number model
+(`model/modulator.sv`), whose parameters come from block runs at the same
+corner.
 
 Whole modulator, trimmed by the DC rule (code 100000 found at every corner),
 256 clocks after 32 settling clocks:
@@ -118,6 +124,42 @@ have not changed since OTA1 was drawn):
 | BS valid after CLK rises, 10 uV input (comparator) | at most 40 ns | 7.3 | 10.6 | 11.8 | 6.8 |
 | Comparator decision delay, 1 mV input (comparator, an earlier run of `make comparator`, not from CI) | | 7.1 ns | 9.8 ns | 11.4 ns | 6.7 ns |
 
+Behavioural model and trim search:
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| In-band SNDR, -6 dBFS, worst of five tones (model_sine, model) | at least 72 dB | 72.1 | 72.8 | 71.8 | 71.7 |
+| Model minus transistor ones density at +25% of full scale (model_agree) | within +-1.5 %FS | 0.00 | +0.78 | 0.00 | 0.00 |
+| Lag of the best match over the first 64 clocks (model_agree) | 0 | 0 | none (listed) | 0 | 0 |
+| Clocks from the release until the first differing bit (model_agree) | | 79 | 10 | 23 | 149 |
+| Search code less DC rule code, 16 samples (trim_agree) | 0 | 0 | 0 | 0 | 0 |
+| Search codes that differ with noise and OTA2 offset on, of 16 (trim_agree) | reported | 0 | 0 | 1 | 1 |
+
+model_sine runs the model with kT/C noise at the corner's temperature, OTA1's
+white noise once per clock and its flicker noise from first-order sections
+fitted to the `.noise` spectrum, each from a fixed seed, at the trim code that
+the DC rule finds. It misses 72 dB at ss_hot and ff_hot, where OTA1's noise
+is furthest over its budgets, and the row is listed in `signoff/pending`.
+model_agree runs the whole-modulator transient as mod_dc25 does and then the
+model from the same release of RSTI, with the same code and its noise off.
+At ss_cold the transistors start 2.4 mV (x1) and 5.4 mV (x2) away from the
+model's reset state, the bitstreams split at clock 10, and lags -3 and +3
+tie over the first 64 clocks, so no lag is decided there; that row is listed
+(design notes, Early split of the bitstreams at ss_cold).
+trim_agree runs the DC rule on each mismatch sample and then
+`rtl/trim_search.sv` against the model with that sample's offsets.
+
+The trim search logic, from one run (no corner bears on it):
+
+| Figure | Limit | Result |
+|---|---|---|
+| Testbench cases and failures (sar_bench) | at least 10, no failure | 18, 0 |
+| Unknown outputs after reset (sar_reset) | 0 | 0 |
+| Routed DRC violations, density rules apart (sar_flow) | 0 | 0 (15 density markers) |
+| On-chip variation derate (sar_flow) | at least 5% | 5% |
+| Setup and hold slack, slow Liberty (sar_flow) | at least 0 | 193.5 ns, 0.533 ns |
+| Setup and hold slack, fast Liberty (sar_flow) | at least 0 | 194.4 ns, 0.105 ns |
+
 Open items, with their reasons, are in `signoff/pending`, which CI prints.
 The design failures met on the way are in `doc/design_notes.rst`, and the
 review of the plan is in `doc/design_review.rst`.
@@ -167,6 +209,78 @@ Planted faults, each a patch that signoff applies to a copy:
 | `tests/faults/ota1_tie_row.patch` | the input quad drawn without its tie row (47 um to the nearest tie) | DRC (LU.b), in signoff/ota1.toml |
 | `tests/faults/ota1_drain_swap.patch` | one input finger's drain strapped to XN | LVS, in signoff/ota1.toml |
 | `tests/faults/trimdac_bit4.patch` | the trim DAC's bit 4 built from the bit-3 cell (8 unit fingers) | trim_span_pos at tt and ff_hot, in signoff/modulator.toml |
+| `tests/faults/resonator_cap.patch` | the resonator capacitors drawn for 68 fF instead of 6.8 fF | model_sndr, in signoff/modulator.toml; it takes the model to 52.5 dB at tt and 52.7 dB at ss_cold on a patched copy, but signoff cannot judge it while model_sndr misses at ss_hot and ff_hot without it, so it is listed in `signoff/pending` |
+| `tests/faults/trim_search_count.patch` | BS registered once more in the trim search, so each count window starts one clock early | sar_failures (6 of 18 cases), in signoff/modulator.toml |
+
+## Model records and plots
+
+`make model-records` runs model_sine at tt and then runs the model alone with
+the parameters that run wrote, its trim code, noise on and seed 1
+(`tools/model_records.py`). It writes `doc/model_records.csv` and
+`doc/sndr_amplitude.png`, and fails, naming the record, when a record cannot
+be made. From the last run of this revision:
+
+| Record | Figure |
+|---|---|
+| Peak SNDR, 5.12 kHz tone | 72.9 dB at -5 dBFS |
+| Input at which the linear part reaches 0 dB SNDR | -80.9 dBFS |
+| Dynamic range, from that input to full scale | 80.9 dB |
+| Recovery after 256 clocks at 1.3 times full scale, from a -6 dBFS tone | 30 clocks |
+| Recovery after 256 clocks at 1.3 times full scale, from +0.5 of full scale DC | 29 clocks |
+
+![SNDR against input](doc/sndr_amplitude.png)
+
+The sweep takes one record of 2^16 clocks, after 256 settling clocks, at each
+input from -80 to 0 dBFS in 5 dB steps and at -3 and -1 dBFS, and measures it
+as model_sine does. The linear part is every input at least 20 dB below the
+peak's, fitted with a line of unit slope, because the noise floor does not
+move with the input (a free fit of the same points gives a slope of 0.99).
+
+The overload testbench (`model/overload_tb.sv`) applies 32768 clocks of the
+normal input, 256 clocks at 1.3 times full scale and 8192 clocks of the
+normal input again, and writes x1 and x2 of the model at every clock. The
+envelope is the largest |x1| and |x2| of the first stretch after its first 256
+clocks (0.415 and 0.314 V differential from the tone), widened by 2% so that a
+rare peak late in the record is not taken for a slow recovery. The recovery is
+the number of clocks after the overload until both outputs stay inside it for
+the rest of the record. Both integrators reach their clip during the
+overload, and x2 stays there for the first 8 clocks after it (12 from DC).
+The plan estimated about 15 clocks. The model clips each integrator's
+differential output at +-VDD, because each output lies between the rails.
+`tools/model_run.py` writes VDD from the corner, and a loop inside its
+envelope never reaches the clip.
+
+`make plots` runs model_sine at tt, and ota1_ac and trim_range at tt,
+ss_cold, ss_hot and ff_hot without mismatch, into `build/plots`, and draws the
+pictures below with `tools/plots.py`. It redraws `doc/sndr_amplitude.png` from
+`doc/model_records.csv`. ota1_ac writes its gain and phase to `bode.txt`, and
+trim_range the offset at every code to `offset.txt`, in their run folders;
+neither file changes a printed figure (both benches compared at tt with and
+without the line). The plots need matplotlib (`python3 -m pip install
+matplotlib`), which `.ci/run` does not install, because CI draws no picture.
+
+| Picture | Made by | From |
+|---|---|---|
+| `doc/model_spectrum.png` | `make plots` | the model's 5.12 kHz record of model_sine at tt, power per bin relative to a full-scale sine, Blackman-Harris window |
+| `doc/ota1_bode.png` | `make plots` | ota1_ac on the extracted OTA1 at four corners |
+| `doc/trim_offset.png` | `make plots` | trim_range on the extracted OTA1 at four corners |
+| `doc/sndr_amplitude.png` | `make model-records`, redrawn by `make plots` | `doc/model_records.csv` |
+| `doc/ota1_layout.png` | `make layout-plot` | `build/gds/ota1.gds` |
+
+![Model output spectrum](doc/model_spectrum.png)
+
+![OTA1 open-loop gain and phase](doc/ota1_bode.png)
+
+![OTA1 offset against trim code](doc/trim_offset.png)
+
+`make model-verilator` builds the model with `model/stream_tb.sv` in
+Verilator (`--binary --timing`) and runs it and Icarus on
+`tests/cases/model_nominal.txt` with noise on, a -6 dBFS tone at 5.12 kHz and
+2^16 counted clocks (`tools/model_verilator.py`). The target fails when the
+two bitstreams differ. They agree bit for bit, because the model's noise comes
+from its own xorshift streams. The source builds unchanged; only the ZERODLY
+warning is switched off, since the clock's half period is computed at run
+time. Verilator runs the record in 0.05 s against 2.2 s in Icarus.
 
 ## Corner crossings
 
@@ -225,7 +339,11 @@ with wcs also at 1.08 V and 105 C). The run took 38 minutes of wall time and
 The project needs `signoff`, the sign-off command installed on this machine
 (`signoff help`). It judges every row of the locked limits. Only a last line
 of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
-failed is listed in `signoff/pending`.
+failed is listed in `signoff/pending`. The model and the logic need Icarus
+Verilog (`iverilog`, `vvp`), the flow needs Yosys, OpenROAD and the
+OpenROAD flow scripts at `$FLOW_HOME`, and `make model-verilator` needs
+Verilator; all of them are installed on this machine, and `.ci/run` stops
+when one is missing.
 
 | Command | What it does |
 |---|---|
@@ -237,6 +355,11 @@ failed is listed in `signoff/pending`.
 | `make signoff` | `signoff run signoff/modulator.toml`, every row at every corner |
 | `make comparator` | comparator decision delay at ss_cold |
 | `make crossings` | each block's shortest testbench at the corner crossings, then the whole modulator at ff, 1.08 V, 105 C |
+| `make sar` | the trim search testbench on the model (sar_bench) and its reset test (sar_reset) |
+| `make flow` | the stock OpenROAD flow on the trim search logic into `build/flow`, with its DRC and slack figures |
+| `make model-records` | model_sine at tt, then the model's SNDR against input and its overload recovery, into `doc/model_records.csv` |
+| `make plots` | the model's spectrum, OTA1's gain and phase and its offset against trim code, from fresh runs, into `doc/` |
+| `make model-verilator` | the model built by Verilator, compared bit for bit with Icarus |
 
 `.ci/run` installs pytest and the klayout module, runs `make test`, draws OTA1
 and checks its layout rules, runs `signoff run` on both configurations in
@@ -245,16 +368,17 @@ core count, the wall time and the CPU total. `signoff/modulator.toml` holds
 every locked row and the project's own rows; `signoff/ota1.toml` signs the
 drawn OTA1 off alone, with DRC, LVS and its extracted phase margin.
 
-The last run on a clean clone, on 8 cores with nothing else running, took
-1828 s of wall time (30.5 minutes) and 157 CPU minutes, and ended with
+The last run on a clean clone (revision 6d9a9ff; the commits after it change
+only documents), on 8 cores with nothing else running, took 2486 s of wall
+time (41 minutes) and 223 CPU minutes, and ended with
 `SIGNOFF OPEN` for the modulator (everything failing is listed) and
-`SIGNOFF PASS` for OTA1. The five whole-modulator transients run at once and
-set the wall time: each took about 27 CPU minutes with the CMFB integral path
-(read from the process list near their end).
-The revision before it, with the first CMFB, took 1793 s and 150 CPU minutes
-while two other simulations shared the machine. The wall time is half a
-minute over the plan's 30 minutes; that item stays in `signoff/pending`
-(review_R18_cpu).
+`SIGNOFF PASS` for OTA1. It now holds nine whole-modulator transients
+(mod_dc25 and model_agree at four corners, mod_dcm50 at tt), eight of which
+run at once while the ninth waits for a core, so they set the wall time. The
+run before the model and the trim search were added, with five transients,
+took 1631 s and 142 CPU minutes on the same machine. The wall time is over
+the plan's 30 minutes and the CPU total over its 200 minutes; that item
+stays in `signoff/pending` (review_R18_cpu).
 
 ## Conventions
 
@@ -273,12 +397,16 @@ minute over the plan's 30 minutes; that item stays in `signoff/pending`
 | Folder | Contents |
 |---|---|
 | `circuits/` | one hand-written subcircuit per leaf block, plus integrator1, integrator2 and modulator |
+| `rtl/` | the trim search logic |
+| `tb/` | the trim search testbench, its reset test, and the search on the model that trim_agree runs (Icarus) |
+| `flow/` | the OpenROAD flow configuration, constraints and timing script of the trim search logic |
 | `benches/` | plain ngspice decks named after the bench of each locked row, and the includes of the whole-modulator command benches |
 | `layout/` | the OTA1 layout script and its plot generator |
 | `tools/` | the whole-modulator driver, measurement scripts, the crossings script, and their tests |
 | `tests/` | planted faults (`tests/faults`) and the crossings configuration (`tests/cases`) |
 | `signoff/` | both sign-off configurations, the copies of the locked limits and the open items |
-| `doc/` | design review, design notes, the noise attempts kept as records, and the layout plot |
+| `model/` | the real-number model of the loop and its stream and overload testbenches |
+| `doc/` | the datasheet, design review, design notes, the trim search logic, the noise attempts kept as records, the model records and the plots |
 
 ## CPU time
 
@@ -316,7 +444,18 @@ minutes on this machine with the first CMFB, and about 27 with its integral
 path, over the plan's 12. The step is set by the switching
 edges: the decks already save only CLK, RSTI, BS and the supply current, ramp
 the supply in 1 us and bound the time step (5 ns). The clock counts of the
-rows are not shortened. The item stays in `signoff/pending`.
+rows are not shortened.
+
+ngspice's statistics show that device evaluation takes 90% of a run, and
+that most steps fall within a few nanoseconds of the clock edges, where the
+small switching devices' charges lie under chgtol. From 100 ns after the
+release of RSTI the decks raise chgtol from 1e-14 to 5e-14. Run side by side
+with the deck before it at tt, ss_cold, ss_hot and ff_hot (mod_dc25), at tt
+(mod_dcm50) and at the crossing ff, 1.08 V, 105 C, it gave the same
+bitstream over all 289 clocks and the same power within 0.02%, at 0.70 to
+0.78 of the CPU (design notes, Transient CPU time). A run now takes 15 to
+19 CPU minutes on this machine, still over the plan's 12, and the item stays
+in `signoff/pending`.
 
 CPU seconds of one run of the other testbenches on this machine (user time of
 `signoff sim` with one ngspice thread, from the first build, schematic OTA1);
@@ -338,3 +477,10 @@ rows with samples give the time for all 16 samples:
 
 `signoff run signoff/ota1.toml` (DRC, LVS, extraction, ota1_ac at four
 corners and both layout faults) took 14 s of wall time and 26 CPU seconds.
+
+The model's own targets were timed on this machine while other simulations
+shared it (user and system time of make): `make model-records` took
+213 CPU seconds and 143 s of wall time (model_sine about 60 s, then 21 model
+runs on two processes), `make plots` took 159 CPU seconds (model_sine, then
+ota1_ac and trim_range at four corners on one process), and
+`make model-verilator` took 12 CPU seconds, 7.5 of them in the Verilator build.
