@@ -32,16 +32,20 @@ sar:
 flow:
 	tools/sar_flow.sh
 
-# drawn first ota, and its picture for the documents
+# drawn first ota, and its picture for the documents. the kit's pcell library
+# writes its preprocessed modules under fixed names in the temporary folder and
+# deletes them, so two trees drawing at once each need a folder of their own.
+KLAYOUT := mkdir -p build/tmp && TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
+
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ota1.py
+	$(KLAYOUT) -zz -r layout/ota1.py
 
 # the kit's LU.b and wide-metal spacing, measured on the drawing
 layout-rules: layout
 	$(PYTHON) tools/rule_figures.py build/gds/ota1.gds --check
 
 layout-plot: layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py
+	$(KLAYOUT) -zz -r layout/plot.py
 
 # sndr against input and overload recovery, from the tt parameters of a fresh model_sine run
 model-records: layout

@@ -174,6 +174,17 @@ Testbench artefacts
    converge at its operating point, so the bench uses two loop copies and a
    probe copy, with the same DC wiring in both phases.
 
+Two layout builds at once
+   In one CI run (clean clone of the model and logic revision) the build of
+   the planted tie-row fault failed in the kit's PCell library with a missing
+   ``/tmp/pnpMPA_code_pre.py``, so the fault counted as not caught. The
+   library writes each preprocessed PCell module to the temporary folder
+   under a fixed name, loads it and deletes it, and signoff builds both OTA1
+   layout faults at once. ``make layout`` and ``make layout-plot`` now give
+   klayout a temporary folder inside the tree (``build/tmp``). Fifteen pairs
+   of builds started together in two clones before the change all passed, so
+   the race is rare; the fix was chosen by reading the library's code.
+
 First OTA noise
 ---------------
 
