@@ -292,8 +292,8 @@ def agreement(model, transistor):
     return result
 
 
-def agree(header, netlist, folder):
-    figures, rows = modulator_run.transient(AGREE_SHARE, header, netlist, folder)
+def agree(header, netlist, folder, shared=None):
+    figures, rows = modulator_run.transient(AGREE_SHARE, header, netlist, folder, shared)
     code = figures["trim_code"]
     transistor = density.counted_bits(rows, AGREE_SETTLE + AGREE_COUNT)[0]
 
@@ -409,7 +409,11 @@ BENCHES_BY_NAME = {"sine": sine, "agree": agree, "trim": trim}
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("bench", choices=sorted(BENCHES_BY_NAME))
+    parser.add_argument("--shared", type=pathlib.Path,
+                        help="agree only: folder in which benches of one signoff run share a transient of the same deck")
     args = parser.parse_args(argv)
+    if args.shared and args.bench != "agree":
+        parser.error("--shared is for agree alone")
     try:
         paths = [os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")]
     except KeyError as missing:
@@ -417,6 +421,8 @@ def main(argv=None):
         return 1
     header, netlist, folder = (pathlib.Path(path).resolve() for path in paths)
     try:
+        if args.shared:
+            return agree(header, netlist, folder, args.shared.resolve())
         return BENCHES_BY_NAME[args.bench](header, netlist, folder)
     except (RunError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -1,5 +1,6 @@
 import os
 import pathlib
+import subprocess
 import sys
 
 import pytest
@@ -10,6 +11,8 @@ import modulator_run  # noqa: E402
 from test_density import waveform  # noqa: E402
 
 FAKE_NGSPICE = """#!/bin/sh
+echo "$PWD/$2" >> "$FAKE/calls"
+[ "$2" = transient.sp ] && sleep "${FAKE_SLEEP:-0}"
 cat "$FAKE/$2.out" 2>/dev/null
 if [ "$2" = transient.sp ] && [ -f "$FAKE/bs.txt" ]; then
     cp "$FAKE/bs.txt" bs.txt
@@ -129,3 +132,90 @@ def test_outside_signoff_fails(bench, capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST")
     assert modulator_run.main(["--share", "0.25"]) == 1
     assert "SIGNOFF_NETLIST" in capsys.readouterr().err
+
+
+def shared_run(tmp_path, monkeypatch, name, share="0.25", header="* tt\n.temp 27\n", cells="* cells\n.subckt x a\n.ends\n"):
+    folder = tmp_path / name
+    folder.mkdir()
+    (folder / "header.spice").write_text(header)
+    (folder / "cells.spice").write_text(cells)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    return modulator_run.main(["--share", share, "--shared", str(tmp_path / "shared")]), folder
+
+
+def transient_calls(fake):
+    return [line for line in (fake / "calls").read_text().splitlines() if line.endswith("transient.sp")]
+
+
+def test_same_deck_runs_once_and_both_print_its_figures(bench, tmp_path, monkeypatch, capsys):
+    fake, _ = bench
+    first, first_folder = shared_run(tmp_path, monkeypatch, "mod_dc25", cells="* The cells of bench mod_dc25\n.subckt x a\n.ends\n")
+    first_printed = figures(capsys.readouterr().out)
+    second, second_folder = shared_run(tmp_path, monkeypatch, "model_agree", cells="* The cells of bench model_agree\n.subckt x a\n.ends\n")
+    second_printed = figures(capsys.readouterr().out)
+    assert first == second == 0
+    assert transient_calls(fake) == [str(first_folder / "transient.sp")]
+    assert second_printed == first_printed
+    assert (second_folder / "bs.txt").read_bytes() == (first_folder / "bs.txt").read_bytes()
+    assert (second_folder / "transient.from").read_text().strip() == str(first_folder / "transient.sp")
+    assert "model_agree" in (second_folder / "transient.sp").read_text()
+
+
+@pytest.mark.parametrize("change", ["share", "header", "cells"])
+def test_different_decks_each_run(bench, tmp_path, monkeypatch, change):
+    fake, _ = bench
+    assert shared_run(tmp_path, monkeypatch, "one")[0] == 0
+    other = {"share": {"share": "-0.25"}, "header": {"header": "* ss_cold\n.temp 0\n"},
+             "cells": {"cells": "* cells\n.subckt x b\n.ends\n"}}[change]
+    assert shared_run(tmp_path, monkeypatch, "two", **other)[0] == 0
+    assert len(transient_calls(fake)) == 2
+
+
+def test_failed_transient_is_not_shared(bench, tmp_path, monkeypatch, capsys):
+    fake, _ = bench
+    (fake / "transient.sp.out").write_text("doAnalyses: TRAN:  Timestep too small; time = 1.5e-05\n")
+    assert shared_run(tmp_path, monkeypatch, "one")[0] == 1
+    assert shared_run(tmp_path, monkeypatch, "two")[0] == 1
+    assert len(transient_calls(fake)) == 2
+    assert "Timestep too small" in capsys.readouterr().err
+
+
+def test_missing_include_fails(bench, tmp_path, monkeypatch, capsys):
+    folder = tmp_path / "lone"
+    folder.mkdir()
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert modulator_run.main(["--share", "0.25", "--shared", str(tmp_path / "shared")]) == 1
+    assert "header.spice" in capsys.readouterr().err
+
+
+def test_expanded_drops_comments_and_follows_includes(tmp_path):
+    (tmp_path / "sub").mkdir()
+    (tmp_path / "sub" / "inner.inc").write_text("* inner\nr1 a b 1k\n")
+    (tmp_path / "outer.inc").write_text("* outer\n\n.include sub/inner.inc\nc1 b 0 1p\n")
+    text = "title\n.include outer.inc\n* note\n.end\n"
+    assert modulator_run.expanded(text, tmp_path) == "title\nr1 a b 1k\nc1 b 0 1p\n.end"
+    (tmp_path / "loop.inc").write_text(".include loop.inc\n")
+    with pytest.raises(modulator_run.RunError):
+        modulator_run.expanded(".include loop.inc\n", tmp_path)
+
+
+def test_second_bench_waits_for_the_running_transient(bench, tmp_path, monkeypatch):
+    fake, _ = bench
+    monkeypatch.setenv("FAKE_SLEEP", "1")
+    script = pathlib.Path(modulator_run.__file__)
+    runs = []
+    for name in ("mod_dc25", "model_agree"):
+        folder = tmp_path / name
+        folder.mkdir()
+        (folder / "header.spice").write_text("* tt\n")
+        (folder / "cells.spice").write_text(f"* The cells of bench {name}\n")
+        environment = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"),
+                           SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_DIR=str(folder))
+        runs.append(subprocess.Popen([sys.executable, str(script), "--share", "0.25", "--shared", str(tmp_path / "shared")],
+                                     env=environment, stdout=subprocess.PIPE, text=True))
+    printed = [run.communicate(timeout=60)[0] for run in runs]
+    assert [run.returncode for run in runs] == [0, 0]
+    assert printed[0] == printed[1] and "ones = 160" in printed[0]
+    assert len(transient_calls(fake)) == 1
