@@ -429,6 +429,33 @@ Transient CPU time
    A run now takes 15 to 19 CPU minutes on this machine, still over the
    plan's 12.
 
+   Three more settings from the same point were run on a second machine,
+   each started together with the present deck. reltol 3e-4 (chgtol 5e-14
+   kept) stopped on a time step too small at every corner (tt 36.7 us,
+   ss_cold 15.6 us, ss_hot 57.6 us, ff_hot 64.1 us), while the present deck
+   took 1034 to 1117 CPU seconds there with the ones and power of the table.
+   In the 48-clock copy at tt, trapezoidal integration took 0.94 of the
+   present deck's CPU (0.93 of its iterations, start-up included) and
+   abstol 1e-10 took 0.97, so neither was taken further.
+
+CI over 30 minutes with nine transients
+   With the model the CI run held nine whole-modulator transients of about
+   17 CPU minutes each. signoff fills its slots in the order of the rows, so
+   on 8 cores eight transients ran together and the ninth only after one of
+   them had finished. A clean-clone CI run on the second machine took 2508 s
+   of wall time and 215.5 CPU minutes. mod_dc25 and model_agree simulate the
+   same deck at each corner, and that run gave byte-identical bitstreams for
+   the two at all four corners. Within one signoff run they now share it: the
+   first to start simulates, and the other waits on a lock and takes its
+   bitstream and log. The deck is compared with its includes in place and
+   its comments dropped, because the netlist's first line names the bench.
+   Each bench run alone still simulates its own transient, and a failed
+   transient is not shared. The folder lies in signoff's output folder,
+   which every run empties. The waiting runs hold a slot without a core, so
+   CI gives signoff four slots more than cores. The next clean-clone CI run
+   on the same machine took 1464 s and 146.5 CPU minutes (0.58 and 0.68),
+   with the same output from every whole-modulator bench at every corner.
+
 Behavioural model
 -----------------
 

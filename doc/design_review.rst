@@ -212,9 +212,11 @@ yet, and the item is listed in ``signoff/pending``.
      - mod_dc25 and mod_dcm50 are command benches: the DC trim rule on bias,
        OTA1 and the trim DAC at operating points, then the transient with the
        code found; the transient's tolerance is chosen side by side at every
-       corner.
+       corner; mod_dc25 and model_agree share each corner's transient within
+       one signoff run.
      - README CPU table; CI wall and CPU time
-     - see the README, CPU time
+     - CI met in the last clean-clone run (1464 s, 146.5 CPU-min on 8
+       cores); a run still takes 17 to 19 CPU-min against 12, listed
    * - R19
      - Two comments carried wrong figures (CMFB sense resistors 260 kOhm
        instead of about 508 kOhm, top-plate switches under 1 kOhm instead of

@@ -368,17 +368,17 @@ core count, the wall time and the CPU total. `signoff/modulator.toml` holds
 every locked row and the project's own rows; `signoff/ota1.toml` signs the
 drawn OTA1 off alone, with DRC, LVS and its extracted phase margin.
 
-The last run on a clean clone (revision 6d9a9ff; the commits after it change
-only documents), on 8 cores with nothing else running, took 2486 s of wall
-time (41 minutes) and 223 CPU minutes, and ended with
-`SIGNOFF OPEN` for the modulator (everything failing is listed) and
-`SIGNOFF PASS` for OTA1. It now holds nine whole-modulator transients
-(mod_dc25 and model_agree at four corners, mod_dcm50 at tt), eight of which
-run at once while the ninth waits for a core, so they set the wall time. The
-run before the model and the trim search were added, with five transients,
-took 1631 s and 142 CPU minutes on the same machine. The wall time is over
-the plan's 30 minutes and the CPU total over its 200 minutes; that item
-stays in `signoff/pending` (review_R18_cpu).
+The last run on a clean clone (revision 874746c; the commits after it change
+only documents), on 8 cores with nothing else running, took 1464 s of wall
+time (24.4 minutes) and 146.5 CPU minutes, and ended with `SIGNOFF OPEN` for
+the modulator (everything failing is listed) and `SIGNOFF PASS` for OTA1.
+The whole-modulator transients set the wall time. mod_dc25 and model_agree
+simulate the same transient at each corner, so within one signoff run they
+share it, and five transients run (mod_dc25 at four corners, mod_dcm50 at
+tt) while the four model_agree runs wait for theirs. CI gives signoff four
+slots more than cores, because the waiting runs hold a slot without a core.
+The clean-clone run before that change took 2508 s and 215.5 CPU minutes on
+the same machine, with the same output from every whole-modulator bench.
 
 ## Conventions
 
@@ -454,8 +454,11 @@ with the deck before it at tt, ss_cold, ss_hot and ff_hot (mod_dc25), at tt
 (mod_dcm50) and at the crossing ff, 1.08 V, 105 C, it gave the same
 bitstream over all 289 clocks and the same power within 0.02%, at 0.70 to
 0.78 of the CPU (design notes, Transient CPU time). A run now takes 15 to
-19 CPU minutes on this machine, still over the plan's 12, and the item stays
-in `signoff/pending`.
+19 CPU minutes on this machine and 17 to 19 on the machine of the last CI
+run, still over the plan's 12, and the item stays in `signoff/pending`.
+reltol 3e-4 from the same point stopped on a time step too small at all four
+corners there, and trapezoidal integration or abstol 1e-10 saved 3 to 6% in a
+short copy, so neither was taken.
 
 CPU seconds of one run of the other testbenches on this machine (user time of
 `signoff sim` with one ngspice thread, from the first build, schematic OTA1);
