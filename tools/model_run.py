@@ -415,12 +415,7 @@ def main(argv=None):
     if args.shared and args.bench != "agree":
         parser.error("--shared is for agree alone")
     try:
-        paths = [os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")]
-    except KeyError as missing:
-        print(f"error: {missing.args[0]} is not set; run this from signoff", file=sys.stderr)
-        return 1
-    header, netlist, folder = (pathlib.Path(path).resolve() for path in paths)
-    try:
+        header, netlist, folder = modulator_run.signoff_paths()
         if args.shared:
             return agree(header, netlist, folder, args.shared.resolve())
         return BENCHES_BY_NAME[args.bench](header, netlist, folder)

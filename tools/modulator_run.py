@@ -148,6 +148,15 @@ def run(share, header, netlist, folder, shared=None):
     return 0
 
 
+def signoff_paths():
+    """Header, netlist and run folder that signoff gives a command bench."""
+    try:
+        paths = [os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")]
+    except KeyError as missing:
+        raise RunError(f"{missing.args[0]} is not set; run this from signoff")
+    return tuple(pathlib.Path(path).resolve() for path in paths)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--share", type=float, required=True, help="input as a share of full scale, -1 to 1")
@@ -157,12 +166,7 @@ def main(argv=None):
     if not -1 <= args.share <= 1:
         parser.error("--share lies in -1 to 1")
     try:
-        paths = [os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")]
-    except KeyError as missing:
-        print(f"error: {missing.args[0]} is not set; run this from signoff", file=sys.stderr)
-        return 1
-    header, netlist, folder = (pathlib.Path(path).resolve() for path in paths)
-    try:
+        header, netlist, folder = signoff_paths()
         return run(args.share, header, netlist, folder, args.shared and args.shared.resolve())
     except RunError as error:
         print(f"error: {error}", file=sys.stderr)

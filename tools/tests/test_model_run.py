@@ -157,3 +157,17 @@ def test_agreement_leaves_an_undecided_lag_out(capsys):
     assert "lag_clocks" not in result and "lag_matches" not in result
     assert result["diff_pct"] == 0
     assert "undecided" in capsys.readouterr().err
+
+
+def test_outside_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    assert model_run.main(["sine"]) == 1
+    assert "SIGNOFF_NETLIST is not set" in capsys.readouterr().err
+
+
+def test_shared_is_for_agree_alone(capsys):
+    with pytest.raises(SystemExit):
+        model_run.main(["sine", "--shared", "transients"])
+    assert "--shared is for agree alone" in capsys.readouterr().err
