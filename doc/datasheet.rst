@@ -481,6 +481,8 @@ The following figures miss their limits and are listed in
   the first 64 clocks after RSTI is released is 0 at tt, ss_hot and ff_hot,
   but undecided at ss_cold, where the transistors start a few millivolts
   away from the model's reset state and the two bitstreams split at clock 10.
+  The reset integrators keep a residue of the last DAC charge, which the
+  model leaves out.
   The ones densities agree within one count there.
 - The planted fault that draws the resonator capacitors ten times too large
   takes the model to 52.5 dB at tt, but sign-off judges it by the whole SNDR

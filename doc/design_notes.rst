@@ -525,15 +525,51 @@ Early split of the bitstreams at ss_cold
    -30 to +30 mV and with each loop capacitor moved by 5% either way, and the
    split stayed at clock 10 (or came sooner), so neither explains it.
    A 40-clock copy of that transient at ss_cold, saving both integrator
-   outputs, shows why. From the first clock after the release x1 sits
-   2.4 mV below the model's value and stays there (2.4 to 2.6 mV over the
-   ten clocks), and x2 starts 5.4 mV low and falls a further 1.2 mV a clock,
-   which is a2 times the x1 error, until a decision near zero flips at clock
-   10. The steps themselves agree, so the transistors start from a small
-   differential charge left in the integrators when RSTI opens (Ci1 would
-   hold about 10 fC for the x1 error), which the model, starting from zero,
-   does not have. Its source in the reset switches or the first p2 after the
-   release is not located yet. In the trim search the same start shifts the
-   incremental estimate by about 2 x 2.4 mV / (a1 x 4096), or 5 uV at the
-   input, which is small against the 0.85 mV step. The lag row is listed.
+   outputs, showed that from the first clock after the release x1 sits
+   2.4 mV below the model's value and stays there, and x2 starts 5.4 mV low
+   and falls a further 1.2 mV a clock (a2 times the x1 error) until a
+   decision near zero flips at clock 10.
+
+   The source is the reset itself. A 40-clock copy that saved x1, x2, the
+   summing nodes and y through the last reset clocks shows that while RSTI
+   is high the comparator alternates on the shorted x2, and every p2 still
+   moves input and DAC charge into the shorted integrators. The OTAs, whose
+   loops are open in reset, do not return to zero within the clock, so just
+   before each rising edge x1 and x2 sit at a residue set by the last
+   decision: -2.46 mV and -5.38 mV after a 1, +11.3 mV and +5.7 mV after a 0
+   at ss_cold, and -0.62 mV and -0.55 mV against +1.8 mV and +0.5 mV at tt.
+   The release follows a 1, so the transistors start from the first residue
+   while the model starts from zero. In the trim search the same start moves
+   the incremental estimate by about 2 x 2.4 mV / (a1 x 4096), or 5 uV at
+   the input, which is small against the 0.85 mV step.
+
+   Three changes to the reset were tried on copies and none was kept:
+
+   1. p2e held low while RSTI is high, so that no charge reaches the
+      integrators in reset. The residue fell to 1 uV, but the summing nodes
+      float in reset without the top-plate path, and their common mode rose
+      to 0.84 V at ss_cold and 0.88 V at tt against 0.35 V and 0.33 V. The
+      bitstreams then differed from clock 0 at ss_cold and clock 2 at tt.
+   2. The same with both summing nodes held at vcmi1 (and vcmi2) in reset
+      instead of shorted to each other. The residue stayed at 9 uV or less and
+      the common mode at 0.33 to 0.36 V, but the comparator's decision on the
+      exactly zero x2 before the release came out 1 at both corners, where the
+      model decides 0, so the first four bits differed before the streams fell
+      back in step from clock 4 to clock 38. The ss_cold copy also stopped once
+      on a time step too small in reset (7.04 us, node rsti) and only continued
+      because the deck resumes after its first segment.
+   3. The same with a release that waits for p1 to fall (an AOI gate keeps RSTO
+      high through the p1 in which RSTI fell), the comparator's tail off and y
+      held low in reset, so that the first counted bit is a defined 0. The non-
+      overlap and comparator rows held at the four corners (gaps 3.62 to 5.85
+      ns, BS valid within 11.9 ns, 12 of 12 decisions right), but the full-
+      length transients stopped on a time step too small at tt (124.6 us, node
+      clk), ss_cold (44.9 us, node rsti) and ss_hot (74.2 us, node rsti), and
+      mod_dcm50 at tt (122.7 us), with 50 fF added on every digital pin of the
+      testbench; without those the 40-clock copies had stopped at tt (21.1 us)
+      and ss_cold (18.0 us). ff_hot ran through (160 ones, 425.82 uW) and
+      model_agree there gave lag 0 and a first differing clock of 79 against
+      149 before.
+
+   The present reset stays, and the lag row is listed.
 

@@ -143,9 +143,11 @@ is furthest over its budgets, and the row is listed in `signoff/pending`.
 model_agree runs the whole-modulator transient as mod_dc25 does and then the
 model from the same release of RSTI, with the same code and its noise off.
 At ss_cold the transistors start 2.4 mV (x1) and 5.4 mV (x2) away from the
-model's reset state, the bitstreams split at clock 10, and lags -3 and +3
-tie over the first 64 clocks, so no lag is decided there; that row is listed
-(design notes, Early split of the bitstreams at ss_cold).
+model's reset state, the residue that the last p2 in reset leaves in the
+integrators, the bitstreams split at clock 10, and lags -3 and +3 tie over
+the first 64 clocks, so no lag is decided there. Three changes to the reset
+were tried and none was kept, and that row is listed (design notes, Early
+split of the bitstreams at ss_cold).
 trim_agree runs the DC rule on each mismatch sample and then
 `rtl/trim_search.sv` against the model with that sample's offsets.
 
