@@ -569,7 +569,8 @@ Early split of the bitstreams at ss_cold
       testbench; without those the 40-clock copies had stopped at tt (21.1 us)
       and ss_cold (18.0 us). ff_hot ran through (160 ones, 425.82 uW) and
       model_agree there gave lag 0 and a first differing clock of 79 against
-      149 before.
+      149 before. Raising itl4 to 50 gave the same stops at the same times at
+      ss_cold and ss_hot.
 
    The present reset stays, and the lag row is listed.
 
