@@ -547,8 +547,8 @@ Early split of the bitstreams at ss_cold
 
    1. p2e held low while RSTI is high, so that no charge reaches the
       integrators in reset. The residue fell to 1 uV, but the summing nodes
-      float in reset without the top-plate path, and their common mode rose
-      to 0.84 V at ss_cold and 0.88 V at tt against 0.35 V and 0.33 V. The
+      float in reset without the top-plate path, and their common mode rose to
+      0.84 V at ss_cold and 0.88 V at tt against 0.35 V and 0.33 V. The
       bitstreams then differed from clock 0 at ss_cold and clock 2 at tt.
    2. The same with both summing nodes held at vcmi1 (and vcmi2) in reset
       instead of shorted to each other. The residue stayed at 9 uV or less and
@@ -560,14 +560,14 @@ Early split of the bitstreams at ss_cold
       because the deck resumes after its first segment.
    3. The same with a release that waits for p1 to fall (an AOI gate keeps RSTO
       high through the p1 in which RSTI fell), the comparator's tail off and y
-      held low in reset, so that the first counted bit is a defined 0. The non-
-      overlap and comparator rows held at the four corners (gaps 3.62 to 5.85
-      ns, BS valid within 11.9 ns, 12 of 12 decisions right), but the full-
-      length transients stopped on a time step too small at tt (124.6 us, node
-      clk), ss_cold (44.9 us, node rsti) and ss_hot (74.2 us, node rsti), and
-      mod_dcm50 at tt (122.7 us), with 50 fF added on every digital pin of the
-      testbench; without those the 40-clock copies had stopped at tt (21.1 us)
-      and ss_cold (18.0 us). ff_hot ran through (160 ones, 425.82 uW) and
+      held low in reset, so that the first counted bit is a defined 0. The
+      non-overlap and comparator rows held at the four corners (gaps 3.62 to
+      5.85 ns, BS valid within 11.9 ns, 12 of 12 decisions right), but the
+      full-length transients stopped on a time step too small at tt (124.6 us,
+      node clk), ss_cold (44.9 us, node rsti) and ss_hot (74.2 us, node rsti),
+      and mod_dcm50 at tt (122.7 us), with 50 fF added on every digital pin of
+      the testbench; without those the 40-clock copies had stopped at tt (21.1
+      us) and ss_cold (18.0 us). ff_hot ran through (160 ones, 425.82 uW) and
       model_agree there gave lag 0 and a first differing clock of 79 against
       149 before. Raising itl4 to 50 gave the same stops at the same times at
       ss_cold and ss_hot.
