@@ -293,18 +293,19 @@ def agreement(model, transistor):
 
 
 def agree(header, netlist, folder, shared=None):
+    # block runs first, while a shared transient may still be running elsewhere
+    params = loop_parameters(folder, header, netlist)
+    found, offset = trimmed_offset(folder, header, netlist)
+    binary = compile_model(folder, [MODEL, STREAM], "stream")
+
     figures, rows = modulator_run.transient(AGREE_SHARE, header, netlist, folder, shared)
     code = figures["trim_code"]
     transistor = density.counted_bits(rows, AGREE_SETTLE + AGREE_COUNT)[0]
-
-    params = loop_parameters(folder, header, netlist)
-    found, offset = trimmed_offset(folder, header, netlist)
     if found != code:
         raise RunError(f"ota1_trim found code {found}, the modulator's trim deck {code}")
     params[f"vos_{code}"] = offset
     write_parameters(folder / "params.txt", params)
 
-    binary = compile_model(folder, [MODEL, STREAM], "stream")
     model = stream(folder, binary, "params.txt", "model_bits.txt", AGREE_SETTLE + AGREE_COUNT, 0, code,
                    noise=False, level=AGREE_SHARE)
     (folder / "transistor_bits.txt").write_text("".join(f"{bit}\n" for bit in transistor))
