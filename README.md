@@ -370,17 +370,25 @@ core count, the wall time and the CPU total. `signoff/modulator.toml` holds
 every locked row and the project's own rows; `signoff/ota1.toml` signs the
 drawn OTA1 off alone, with DRC, LVS and its extracted phase margin.
 
-The last run on a clean clone (revision 874746c; the commits after it change
-only documents), on 8 cores with nothing else running, took 1464 s of wall
-time (24.4 minutes) and 146.5 CPU minutes, and ended with `SIGNOFF OPEN` for
+The last run on a clean clone (revision 58c9562; the commits after it change
+only documents), on 8 cores with nothing else running, took 1841 s of wall
+time (30.7 minutes) and 182.0 CPU minutes, and ended with `SIGNOFF OPEN` for
 the modulator (everything failing is listed) and `SIGNOFF PASS` for OTA1.
+Two earlier clean-clone runs of the same decks on the same machine took
+1464 s and 146.5 CPU minutes (revision 874746c) and 1703 s and 165.5 CPU
+minutes (revision 2dbeae7). Every whole-modulator bench gave the same output
+in all three, but each transient took 1039 to 1107 s, then 1192 to 1318 s,
+then 1383 to 1451 s, so the machine itself slowed by a third over the
+session, and the wall time follows it.
 The whole-modulator transients set the wall time. mod_dc25 and model_agree
 simulate the same transient at each corner, so within one signoff run they
 share it, and five transients run (mod_dc25 at four corners, mod_dcm50 at
 tt) while the four model_agree runs wait for theirs. CI gives signoff four
 slots more than cores, because the waiting runs hold a slot without a core.
 The clean-clone run before that change took 2508 s and 215.5 CPU minutes on
-the same machine, with the same output from every whole-modulator bench.
+the same machine, in the session's first hour, with the same output from
+every whole-modulator bench; the run of revision 874746c, 40 minutes later,
+is the one to compare it with (0.58 of the wall time, 0.68 of the CPU).
 
 ## Conventions
 
@@ -456,8 +464,9 @@ with the deck before it at tt, ss_cold, ss_hot and ff_hot (mod_dc25), at tt
 (mod_dcm50) and at the crossing ff, 1.08 V, 105 C, it gave the same
 bitstream over all 289 clocks and the same power within 0.02%, at 0.70 to
 0.78 of the CPU (design notes, Transient CPU time). A run now takes 15 to
-19 CPU minutes on this machine and 17 to 19 on the machine of the last CI
-run, still over the plan's 12, and the item stays in `signoff/pending`.
+19 CPU minutes on this machine and 17 to 24 on the machine of the last CI
+runs, whose speed drifted, still over the plan's 12, and the item stays in
+`signoff/pending`.
 reltol 3e-4 from the same point stopped on a time step too small at all four
 corners there, and trapezoidal integration or abstol 1e-10 saved 3 to 6% in a
 short copy, so neither was taken.
