@@ -52,6 +52,10 @@ module modulator_model (
 
   // parameter file
 
+  task automatic check_index(input string path, input string name, input int index, input int low, input int high);
+    if (index < low || index > high) $fatal(1, "%s: %s lies outside %0d to %0d", path, name, low, high);
+  endtask
+
   task automatic load(input string path);
     int fd, count, index;
     string name;
@@ -83,18 +87,24 @@ module modulator_model (
       else if (name == "white1") white1 = value;
       else if (name == "vos2") vos2 = value;
       else if ($sscanf(name, "vos_cal_%d", index) == 1) begin
+        check_index(path, name, index, 0, 63);
         vos_cal[index] = value;
         known_cal[index] = 1'b1;
       end
       else if ($sscanf(name, "vos_%d", index) == 1) begin
+        check_index(path, name, index, 0, 63);
         vos[index] = value;
         known[index] = 1'b1;
       end
       else if ($sscanf(name, "flicker_pole_%d", index) == 1) begin
+        check_index(path, name, index, 1, MAX_SECTIONS);
         flicker_pole[index - 1] = value;
         if (index > flicker_sections) flicker_sections = index;
       end
-      else if ($sscanf(name, "flicker_gain_%d", index) == 1) flicker_gain[index - 1] = value;
+      else if ($sscanf(name, "flicker_gain_%d", index) == 1) begin
+        check_index(path, name, index, 1, MAX_SECTIONS);
+        flicker_gain[index - 1] = value;
+      end
       else $fatal(1, "%s: unknown parameter %s", path, name);
     end
     $fclose(fd);

@@ -26,7 +26,6 @@ SEARCH = [ROOT / "rtl" / "trim_search.sv", ROOT / "tb" / "search_tb.sv"]
 
 BOLTZMANN = 1.380649e-23
 OSR = 64
-RECORD = 2 ** 16
 SETTLE = 256
 AMPLITUDE = 0.5
 AGREE_SHARE = 0.25
@@ -246,16 +245,21 @@ def printed_parameters(params, code, offset):
     }
 
 
-def sine(header, netlist, folder):
+def model_inputs(folder, header, netlist):
+    """Parameters at the DC rule's code, written to params.txt, the code, and OTA1's offset there."""
     params = loop_parameters(folder, header, netlist)
     code, offset = trimmed_offset(folder, header, netlist)
     params[f"vos_{code}"] = offset
     write_parameters(folder / "params.txt", params)
+    return params, code, offset
 
+
+def sine(header, netlist, folder):
+    params, code, offset = model_inputs(folder, header, netlist)
     binary = compile_model(folder, [MODEL, STREAM], "stream")
     records = []
     for index, bin in enumerate(spectrum.TONE_BINS, 1):
-        stream(folder, binary, "params.txt", f"tone{index}.txt", RECORD, SETTLE, code,
+        stream(folder, binary, "params.txt", f"tone{index}.txt", spectrum.RECORD_LENGTH, SETTLE, code,
                noise=True, seed=index, amplitude=AMPLITUDE, bin=bin)
         records.append((folder / f"tone{index}.txt", bin))
     try:
@@ -294,8 +298,7 @@ def agreement(model, transistor):
 
 def agree(header, netlist, folder, shared=None):
     # block runs first, while a shared transient may still be running elsewhere
-    params = loop_parameters(folder, header, netlist)
-    found, offset = trimmed_offset(folder, header, netlist)
+    params, found, offset = model_inputs(folder, header, netlist)
     binary = compile_model(folder, [MODEL, STREAM], "stream")
 
     figures, rows = modulator_run.transient(AGREE_SHARE, header, netlist, folder, shared)
@@ -303,8 +306,6 @@ def agree(header, netlist, folder, shared=None):
     transistor = density.counted_bits(rows, AGREE_SETTLE + AGREE_COUNT)[0]
     if found != code:
         raise RunError(f"ota1_trim found code {found}, the modulator's trim deck {code}")
-    params[f"vos_{code}"] = offset
-    write_parameters(folder / "params.txt", params)
 
     model = stream(folder, binary, "params.txt", "model_bits.txt", AGREE_SETTLE + AGREE_COUNT, 0, code,
                    noise=False, level=AGREE_SHARE)

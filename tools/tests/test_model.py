@@ -85,3 +85,15 @@ def test_missing_supply_fails(tmp_path):
                             capture_output=True, text=True)
     assert "a loop parameter is missing" in result.stdout + result.stderr
 
+
+
+@pytest.mark.parametrize("line", ["vos_64 0.001", "vos_cal_-1 0.001", "flicker_pole_0 0.5", "flicker_gain_17 1e-6"])
+def test_index_out_of_range_fails(tmp_path, line):
+    params = tmp_path / "params.txt"
+    params.write_text(IDEAL.read_text() + line + "\n")
+    binary = tmp_path / "stream.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "modulator.sv"),
+                    str(ROOT / "model" / "stream_tb.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", str(binary), f"+params={params}", f"+out={tmp_path / 'b.txt'}", "+clocks=8"],
+                            capture_output=True, text=True)
+    assert f"{line.split()[0]} lies outside" in result.stdout + result.stderr
