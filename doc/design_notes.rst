@@ -455,9 +455,9 @@ CI over 30 minutes with nine transients
    CI gives signoff four slots more than cores. The next clean-clone CI run
    on the same machine took 1464 s and 146.5 CPU minutes (0.58 and 0.68),
    with the same output from every whole-modulator bench at every corner.
-   Two later runs of the same decks took 1703 s and 1841 s, because each
-   transient took 15% and then 33% longer on that machine than in the first
-   run, with the same output; 1841 s is over the 30 minutes.
+   Three later runs of the same decks took 1703 s, 1841 s and 1649 s,
+   because each transient took 15%, 33% and 16% longer on that machine than
+   in the first run, with the same output; 1841 s is over the 30 minutes.
 
 Behavioural model
 -----------------

@@ -215,9 +215,9 @@ yet, and the item is listed in ``signoff/pending``.
        corner; mod_dc25 and model_agree share each corner's transient within
        one signoff run.
      - README CPU table; CI wall and CPU time
-     - clean-clone CI runs of the same decks took 1464 to 1841 s and 146.5
-       to 182.0 CPU-min on 8 cores as the machine slowed; a run takes 17 to
-       24 CPU-min against 12, listed
+     - four clean-clone CI runs of the same decks took 1464 to 1841 s and
+       146.5 to 182.0 CPU-min on 8 cores as the machine's speed moved; a run
+       takes 17 to 24 CPU-min against 12, listed
    * - R19
      - Two comments carried wrong figures (CMFB sense resistors 260 kOhm
        instead of about 508 kOhm, top-plate switches under 1 kOhm instead of

@@ -370,16 +370,17 @@ core count, the wall time and the CPU total. `signoff/modulator.toml` holds
 every locked row and the project's own rows; `signoff/ota1.toml` signs the
 drawn OTA1 off alone, with DRC, LVS and its extracted phase margin.
 
-The last run on a clean clone (revision 58c9562; the commits after it change
-only documents), on 8 cores with nothing else running, took 1841 s of wall
-time (30.7 minutes) and 182.0 CPU minutes, and ended with `SIGNOFF OPEN` for
+The last run on a clean clone (revision f4213f0; the commits after it change
+only documents), on 8 cores with nothing else running, took 1649 s of wall
+time (27.5 minutes) and 164.5 CPU minutes, and ended with `SIGNOFF OPEN` for
 the modulator (everything failing is listed) and `SIGNOFF PASS` for OTA1.
-Two earlier clean-clone runs of the same decks on the same machine took
-1464 s and 146.5 CPU minutes (revision 874746c) and 1703 s and 165.5 CPU
-minutes (revision 2dbeae7). Every whole-modulator bench gave the same output
-in all three, but each transient took 1039 to 1107 s, then 1192 to 1318 s,
-then 1383 to 1451 s, so the machine itself slowed by a third over the
-session, and the wall time follows it.
+Three earlier clean-clone runs of the same decks on the same machine took
+1464 s and 146.5 CPU minutes (revision 874746c), 1703 s and 165.5 CPU
+minutes (revision 2dbeae7) and 1841 s and 182.0 CPU minutes (revision
+58c9562). Every whole-modulator and model bench gave the same output in all
+four, but each transient took 1039 to 1107 s, then 1192 to 1318 s, then
+1383 to 1451 s and last 1209 to 1270 s, so the machine's own speed moved by
+a third over the session, and the wall time follows it.
 The whole-modulator transients set the wall time. mod_dc25 and model_agree
 simulate the same transient at each corner, so within one signoff run they
 share it, and five transients run (mod_dc25 at four corners, mod_dcm50 at
