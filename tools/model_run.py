@@ -22,13 +22,13 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 MODEL = ROOT / "model" / "modulator.sv"
 STREAM = ROOT / "model" / "stream_tb.sv"
+STREAM_SOURCES = [MODEL, STREAM]
 SEARCH = [ROOT / "rtl" / "trim_search.sv", ROOT / "tb" / "search_tb.sv"]
 
 BOLTZMANN = 1.380649e-23
 OSR = 64
 SETTLE = 256
 AMPLITUDE = 0.5
-AGREE_SHARE = 0.25
 AGREE_SETTLE = 32
 AGREE_COUNT = 256
 LAG_CLOCKS = 64
@@ -187,11 +187,28 @@ def compile_model(folder, sources, name):
     return binary
 
 
+def verilate_model(folder, sources, top, jobs=1):
+    """The model built by Verilator, for the long records."""
+    if not shutil.which("verilator"):
+        raise RunError("verilator is not on PATH")
+    # the clock's half period is computed at run time, which verilator flags as a possible #0
+    command = ["verilator", "--binary", "--timing", "-Wno-ZERODLY", "-j", str(jobs), "--top-module", top,
+               "-Mdir", str(folder / "obj"), *map(str, sources)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    (folder / "verilator_build.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RunError(f"verilator failed, see {folder / 'verilator_build.log'}")
+    return folder / "obj" / f"V{top}"
+
+
 def simulate_model(folder, binary, args, log):
-    result = subprocess.run(["vvp", "-n", str(binary), *args], cwd=folder, capture_output=True, text=True)
+    """Runs an Icarus build (.vvp) under vvp, or a Verilator build directly."""
+    binary = pathlib.Path(binary)
+    command = ["vvp", "-n", str(binary)] if binary.suffix == ".vvp" else [str(binary)]
+    result = subprocess.run([*command, *args], cwd=folder, capture_output=True, text=True)
     (folder / log).write_text(result.stdout + result.stderr)
     text = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"^(FATAL|ERROR|error)", text, re.MULTILINE):
+    if result.returncode != 0 or re.search(r"^(FATAL|ERROR|error|%Error)", text, re.MULTILINE):
         raise RunError(f"model run failed, see {folder / log}")
     return text
 
@@ -206,11 +223,12 @@ def read_bits(path, count):
     return bits
 
 
-def stream(folder, binary, params_path, out, clocks, settle, code, noise, seed=1, level=0.0, amplitude=0.0, bin=0):
+def stream(folder, binary, params_path, out, clocks, settle, code, noise, seed=1, level=0.0, amplitude=0.0, bin=0,
+           chop=False):
     simulate_model(folder, binary, [
         f"+params={params_path}", f"+out={out}", f"+clocks={clocks}", f"+settle={settle}",
         f"+code={code}", f"+noise={int(noise)}", f"+seed={seed}", f"+level={level:.9g}",
-        f"+amplitude={amplitude:.9g}", f"+bin={bin}"], pathlib.Path(out).with_suffix(".log").name)
+        f"+amplitude={amplitude:.9g}", f"+bin={bin}", f"+chop={int(chop)}"], pathlib.Path(out).with_suffix(".log").name)
     return read_bits(folder / out, clocks)
 
 
@@ -254,37 +272,76 @@ def model_inputs(folder, header, netlist):
     return params, code, offset
 
 
-def sine(header, netlist, folder):
-    params, code, offset = model_inputs(folder, header, netlist)
-    binary = compile_model(folder, [MODEL, STREAM], "stream")
+def tones(folder, binary, params, code, chop, first_seed=1):
+    """Worst and each tone's SNDR from five seeded -6 dBFS records in one mode."""
+    mode = "chopped" if chop else "trimmed"
     records = []
-    for index, bin in enumerate(spectrum.TONE_BINS, 1):
-        stream(folder, binary, "params.txt", f"tone{index}.txt", spectrum.RECORD_LENGTH, SETTLE, code,
-               noise=True, seed=index, amplitude=AMPLITUDE, bin=bin)
-        records.append((folder / f"tone{index}.txt", bin))
+    for index, bin in enumerate(spectrum.TONE_BINS):
+        name = f"{mode}_tone{index + 1}.txt"
+        stream(folder, binary, "params.txt", name, spectrum.RECORD_LENGTH, SETTLE, code,
+               noise=True, seed=first_seed + index, amplitude=AMPLITUDE, bin=bin, chop=chop)
+        records.append((folder / name, bin))
     try:
-        result = spectrum.figures(records, params["fclk"])
+        return spectrum.figures(records, params["fclk"])
     except MeasureError as error:
         raise RunError(str(error))
-    print_figures(result)
+
+
+def sine(header, netlist, folder, first_seed=1):
+    params, code, offset = model_inputs(folder, header, netlist)
+    binary = verilate_model(folder, STREAM_SOURCES, "stream_tb")
+    trimmed = tones(folder, binary, params, code, chop=False, first_seed=first_seed)
+    print_figures({name.replace("sndr_db", "sndr_trimmed_db"): value for name, value in trimmed.items()
+                   if name.startswith("sndr_db")})
+    print_figures(trimmed)
     print_figures(printed_parameters(params, code, offset))
     return 0
 
 
+def read_parameters(path):
+    """A parameter file as written by write_parameters, and the one code whose offset it holds with CAL low."""
+    params = {}
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise RunError(f"cannot read {path}: {error.strerror}")
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        try:
+            name, value = words
+            params[name] = float(value)
+        except ValueError:
+            raise RunError(f"{path}:{number}: expected 'name number', found {line[:60]!r}")
+    codes = [int(name[4:]) for name in params if re.fullmatch(r"vos_\d+", name)]
+    if len(codes) != 1 or "fclk" not in params:
+        raise RunError(f"{path} holds no clock or not exactly one trimmed offset")
+    return params, codes[0]
+
+
+def retone(run, first_seed, chop):
+    """Five tones again from a finished model_sine run folder, with other seeds."""
+    params, code = read_parameters(run / "params.txt")
+    folder = run / f"seeds{first_seed}"
+    folder.mkdir(exist_ok=True)
+    shutil.copyfile(run / "params.txt", folder / "params.txt")
+    binary = verilate_model(folder, STREAM_SOURCES, "stream_tb")
+    print_figures(tones(folder, binary, params, code, chop, first_seed))
+    return 0
+
+
 def density_error_pct(bits, share, settle=AGREE_SETTLE, count=AGREE_COUNT):
-    """Ones-density error in % of full scale, counted as mod_dc25 counts it."""
+    """Ones-density error in % of full scale, counted as the transistor benches count it."""
     try:
         return density.ones_density(bits, settle, count, share)["density_err_pct"]
     except MeasureError as error:
         raise RunError(str(error))
 
 
-def agreement(model, transistor):
+def agreement(model, transistor, share):
     """Density difference, first differing clock and lag of best match, model against transistors."""
     result = {
-        "diff_pct": density_error_pct(model, AGREE_SHARE) - density_error_pct(transistor, AGREE_SHARE),
-        "model_density_err_pct": density_error_pct(model, AGREE_SHARE),
-        "density_err_pct": density_error_pct(transistor, AGREE_SHARE),
+        "model_diff_pct": density_error_pct(model, share) - density_error_pct(transistor, share),
+        "model_density_err_pct": density_error_pct(model, share),
         "first_differing_clock": next((n for n, (a, b) in enumerate(zip(model, transistor)) if a != b), len(model)),
     }
     # an undecided lag leaves lag_clocks out, so its row has no value, while the
@@ -296,23 +353,23 @@ def agreement(model, transistor):
     return result
 
 
-def agree(header, netlist, folder, shared=None):
-    # block runs first, while a shared transient may still be running elsewhere
+def modulator(share, chop, header, netlist, folder):
+    """Whole-modulator transient, then the model from the same release of RSTI with its noise off."""
+    # block runs first, so a failing block stops the bench before the long transient
     params, found, offset = model_inputs(folder, header, netlist)
-    binary = compile_model(folder, [MODEL, STREAM], "stream")
+    binary = compile_model(folder, STREAM_SOURCES, "stream")
 
-    figures, rows = modulator_run.transient(AGREE_SHARE, header, netlist, folder, shared)
+    figures, rows = modulator_run.transient(share, header, netlist, folder, chop)
     code = figures["trim_code"]
-    transistor = density.counted_bits(rows, AGREE_SETTLE + AGREE_COUNT)[0]
     if found != code:
         raise RunError(f"ota1_trim found code {found}, the modulator's trim deck {code}")
-
+    transistor = density.counted_bits(rows, AGREE_SETTLE + AGREE_COUNT)[0]
     model = stream(folder, binary, "params.txt", "model_bits.txt", AGREE_SETTLE + AGREE_COUNT, 0, code,
-                   noise=False, level=AGREE_SHARE)
+                   noise=False, level=share, chop=chop)
     (folder / "transistor_bits.txt").write_text("".join(f"{bit}\n" for bit in transistor))
 
-    print_figures(agreement(model, transistor))
-    print(f"power_uw = {figures['power_uw']:.6g}")
+    print_figures(figures)
+    print_figures(agreement(model, transistor, share))
     print_figures(printed_parameters(params, code, offset))
     return 0
 
@@ -405,22 +462,31 @@ def trim(header, netlist, folder):
     return 0
 
 
-BENCHES_BY_NAME = {"sine": sine, "agree": agree, "trim": trim}
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("bench", choices=sorted(BENCHES_BY_NAME))
-    parser.add_argument("--shared", type=pathlib.Path,
-                        help="agree only: folder in which benches of one signoff run share a transient of the same deck")
+    benches = parser.add_subparsers(dest="bench", required=True)
+    sine_bench = benches.add_parser("sine", help="five -6 dBFS tones on long records")
+    sine_bench.add_argument("--first-seed", type=int, default=1, help="seed of the first tone; the others follow")
+    whole = benches.add_parser("modulator", help="whole-modulator transient and the model beside it")
+    whole.add_argument("--share", type=float, required=True, help="input as a share of full scale, -1 to 1")
+    whole.add_argument("--chop", action="store_true", help="conversion mode, CHOP toggling")
+    benches.add_parser("trim", help="DC rule and the search on the model, one mismatch sample")
+    again = benches.add_parser("retone", help="outside signoff: a model_sine run's tones with other seeds")
+    again.add_argument("run", type=pathlib.Path, help="run folder of a finished model_sine")
+    again.add_argument("--first-seed", type=int, required=True)
+    again.add_argument("--chop", action="store_true", help="conversion mode, CHOP toggling")
     args = parser.parse_args(argv)
-    if args.shared and args.bench != "agree":
-        parser.error("--shared is for agree alone")
+    if args.bench == "modulator" and not -1 <= args.share <= 1:
+        parser.error("--share lies in -1 to 1")
     try:
+        if args.bench == "retone":
+            return retone(args.run.resolve(), args.first_seed, args.chop)
         header, netlist, folder = modulator_run.signoff_paths()
-        if args.shared:
-            return agree(header, netlist, folder, args.shared.resolve())
-        return BENCHES_BY_NAME[args.bench](header, netlist, folder)
+        if args.bench == "sine":
+            return sine(header, netlist, folder, args.first_seed)
+        if args.bench == "modulator":
+            return modulator(args.share, args.chop, header, netlist, folder)
+        return trim(header, netlist, folder)
     except (RunError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

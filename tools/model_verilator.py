@@ -13,12 +13,13 @@ from model_run import RunError
 
 ROOT = model_run.ROOT
 NOMINAL = ROOT / "tests" / "cases" / "model_nominal.txt"
-SOURCES = [model_run.MODEL, model_run.STREAM]
-CLOCKS = spectrum.RECORD_LENGTH
+SOURCES = model_run.STREAM_SOURCES
+# short, so that the test suite can build and run both
+CLOCKS = 2 ** 14
 
 
 def arguments(params, clocks=CLOCKS):
-    return [f"+params={params}", "+noise=1", "+seed=1", "+amplitude=0.5", f"+bin={spectrum.TONE_BINS[2]}",
+    return [f"+params={params}", "+noise=1", "+seed=1", "+amplitude=0.5", f"+bin={spectrum.TONE_BINS[2] * clocks // spectrum.RECORD_LENGTH}",
             f"+clocks={clocks}", f"+settle={model_run.SETTLE}", "+code=32"]
 
 
@@ -27,19 +28,6 @@ def compare(first, second, count):
     a = model_run.read_bits(first, count)
     b = model_run.read_bits(second, count)
     return next((clock for clock, (x, y) in enumerate(zip(a, b)) if x != y), None)
-
-
-def build(folder, jobs):
-    if not shutil.which("verilator"):
-        raise RunError("verilator is not on PATH")
-    # the clock's half period is computed at run time, which verilator flags as a possible #0
-    command = ["verilator", "--binary", "--timing", "-Wno-ZERODLY", "-j", str(jobs), "--top-module", "stream_tb",
-               "-Mdir", str(folder / "obj"), *map(str, SOURCES)]
-    result = subprocess.run(command, capture_output=True, text=True)
-    (folder / "build.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RunError(f"verilator failed, see {folder / 'build.log'}")
-    return folder / "obj" / "Vstream_tb"
 
 
 def main(argv=None):
@@ -55,7 +43,7 @@ def main(argv=None):
     run_arguments = arguments(args.params.resolve())
 
     try:
-        binary = build(folder, args.jobs)
+        binary = model_run.verilate_model(folder, SOURCES, "stream_tb", args.jobs)
         result = subprocess.run([str(binary), *run_arguments, "+out=verilator.txt"], cwd=folder,
                                 capture_output=True, text=True)
         (folder / "verilator.log").write_text(result.stdout + result.stderr)

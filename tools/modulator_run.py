@@ -1,16 +1,10 @@
-#!/usr/bin/env python3
-"""Whole-modulator bench: DC trim search, transient at the code found, ones density."""
+"""Whole-modulator transient: DC trim rule, then the transient at the code found, and its ones density."""
 
-import argparse
-import fcntl
-import hashlib
 import math
 import os
 import pathlib
 import re
-import shutil
 import subprocess
-import sys
 
 import density
 
@@ -63,54 +57,7 @@ def simulate(deck, text):
     return output
 
 
-def expanded(text, folder, within=()):
-    """Deck text with every include in place and without comments or blank lines."""
-    lines = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        words = stripped.split()
-        if words[0].lower() == ".include" and len(words) > 1:
-            path = (folder / words[1].strip("'\"")).resolve()
-            if path in within:
-                raise RunError(f"{path} includes itself")
-            lines.append(expanded(path.read_text(), path.parent, within + (path,)))
-        else:
-            lines.append(stripped)
-    return "\n".join(lines)
-
-
-def simulate_once(deck, text, shared, outputs):
-    """simulate, or take the result of a deck with the same expanded text that ran before in shared."""
-    if shared is None:
-        return simulate(deck, text)
-    try:
-        key = hashlib.sha256(expanded(text, deck.parent).encode()).hexdigest()[:20]
-    except OSError as error:
-        raise RunError(f"cannot read {error.filename} to compare decks")
-    store = shared / key
-    shared.mkdir(parents=True, exist_ok=True)
-    with open(shared / f"{key}.lock", "a") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (store / "source").is_file():
-            deck.write_text(text)
-            for name in outputs:
-                shutil.copyfile(store / name, deck.parent / name)
-            output = (store / "log").read_text()
-            deck.with_suffix(".log").write_text(output)
-            shutil.copyfile(store / "source", deck.with_suffix(".from"))
-            return output
-        output = simulate(deck, text)
-        store.mkdir(exist_ok=True)
-        for name in outputs:
-            shutil.copyfile(deck.parent / name, store / name)
-        (store / "log").write_text(output)
-        (store / "source").write_text(f"{deck}\n")
-        return output
-
-
-def transient(share, header, netlist, folder, shared=None):
+def transient(share, header, netlist, folder, chop=False):
     """DC trim rule, then the whole-modulator transient at its code. Returns the figures and the waveform rows."""
     figures = {}
     includes = f".include {header}\n.include {netlist}\n"
@@ -124,13 +71,13 @@ def transient(share, header, netlist, folder, shared=None):
     figures["trim_code"] = code
 
     (folder / "bs.txt").unlink(missing_ok=True)
-    output = simulate_once(folder / "transient.sp", (
+    output = simulate(folder / "transient.sp", (
         f"whole modulator at {share:+g} of full scale\n"
         + includes
-        + f".param share={share:.6g}\n"
+        + f".param share={share:.6g} chop={int(chop)}\n"
         f".param {code_params(code)}\n"
         f".include {BENCHES / 'modulator_run.inc'}\n"
-        ".end\n"), shared, ["bs.txt"])
+        ".end\n"))
     figures["power_uw"] = figure(output, "power_uw")
 
     try:
@@ -141,13 +88,6 @@ def transient(share, header, netlist, folder, shared=None):
     return figures, rows
 
 
-def run(share, header, netlist, folder, shared=None):
-    figures, _ = transient(share, header, netlist, folder, shared)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 def signoff_paths():
     """Header, netlist and run folder that signoff gives a command bench."""
     try:
@@ -155,23 +95,3 @@ def signoff_paths():
     except KeyError as missing:
         raise RunError(f"{missing.args[0]} is not set; run this from signoff")
     return tuple(pathlib.Path(path).resolve() for path in paths)
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--share", type=float, required=True, help="input as a share of full scale, -1 to 1")
-    parser.add_argument("--shared", type=pathlib.Path,
-                        help="folder in which benches of one signoff run share a transient of the same deck")
-    args = parser.parse_args(argv)
-    if not -1 <= args.share <= 1:
-        parser.error("--share lies in -1 to 1")
-    try:
-        header, netlist, folder = signoff_paths()
-        return run(args.share, header, netlist, folder, args.shared and args.shared.resolve())
-    except RunError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -4,8 +4,8 @@
 Each record is a text file of one bit per line (lines starting with # are
 comments) and is paired with the coherent bin of its tone, as FILE:BIN. The
 record is windowed with a 4-term Blackman-Harris window, the tone is the power
-in its bin +-4, and the noise and distortion is the rest of bins 5 to the band
-edge. The worst record gives sndr_db.
+in its bin +-4, and the noise and distortion is the rest of bins 80 to the
+band edge. The worst record gives sndr_db.
 """
 
 import argparse
@@ -18,10 +18,11 @@ from wrdata import MeasureError
 
 CLOCK_HZ = 2.56e6
 BAND_HZ = 20e3
-RECORD_LENGTH = 2 ** 16
-TONE_BINS = (31, 67, 131, 197, 263)
+# 2^20 clocks hold one tone's estimate to about +-0.1 dB from seed to seed
+RECORD_LENGTH = 2 ** 20
+TONE_BINS = (497, 1073, 2097, 3153, 4209)
 TONE_SPREAD = 4
-FIRST_BIN = 5
+FIRST_BIN = 80
 
 
 def read_bits(path):

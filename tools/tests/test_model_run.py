@@ -135,8 +135,8 @@ def ideal_bits(share, count=288, g=0.0017):
 
 def test_agreement_of_equal_streams():
     bits = ideal_bits(0.25)
-    result = model_run.agreement(bits, bits)
-    assert result["diff_pct"] == 0 and result["lag_clocks"] == 0 and result["lag_matches"] == 64
+    result = model_run.agreement(bits, bits, 0.25)
+    assert result["model_diff_pct"] == 0 and result["lag_clocks"] == 0 and result["lag_matches"] == 64
     assert result["first_differing_clock"] == 288
 
 
@@ -144,18 +144,18 @@ def test_agreement_finds_a_late_transistor_and_the_density_difference():
     model = ideal_bits(0.25)
     transistor = [0] + model[:-1]
     transistor[200] = 1 - transistor[200]
-    result = model_run.agreement(model, transistor)
+    result = model_run.agreement(model, transistor, 0.25)
     assert result["lag_clocks"] == 1
-    assert result["diff_pct"] == pytest.approx(100 / 128 * (sum(model[32:]) - sum(transistor[32:])))
+    assert result["model_diff_pct"] == pytest.approx(100 / 128 * (sum(model[32:]) - sum(transistor[32:])))
     assert result["first_differing_clock"] == 1
 
 
 def test_agreement_leaves_an_undecided_lag_out(capsys):
     model = [0, 1] * 144
     transistor = [1, 0] * 144
-    result = model_run.agreement(model, transistor)
+    result = model_run.agreement(model, transistor, 0.25)
     assert "lag_clocks" not in result and "lag_matches" not in result
-    assert result["diff_pct"] == 0
+    assert result["model_diff_pct"] == 0
     assert "undecided" in capsys.readouterr().err
 
 
@@ -167,7 +167,7 @@ def test_outside_signoff_fails(monkeypatch, capsys):
     assert "SIGNOFF_NETLIST is not set" in capsys.readouterr().err
 
 
-def test_shared_is_for_agree_alone(capsys):
+def test_share_out_of_range_fails(capsys):
     with pytest.raises(SystemExit):
-        model_run.main(["sine", "--shared", "transients"])
-    assert "--shared is for agree alone" in capsys.readouterr().err
+        model_run.main(["modulator", "--share", "1.5"])
+    assert "--share lies in -1 to 1" in capsys.readouterr().err

@@ -44,4 +44,9 @@ def test_missing_record_fails(tmp_path):
 def test_both_simulators_get_the_nominal_parameters_with_noise():
     arguments = model_verilator.arguments(model_verilator.NOMINAL)
     assert arguments[0] == f"+params={model_verilator.NOMINAL}" and "+noise=1" in arguments
-    assert f"+clocks={2 ** 16}" in arguments
+    assert f"+clocks={2 ** 14}" in arguments and "+bin=32" in arguments
+
+
+def test_verilator_and_icarus_agree_bit_for_bit(tmp_path, capsys):
+    assert model_verilator.main(["--work", str(tmp_path / "work"), "--jobs", "2"]) == 0
+    assert "agree on all 16384 bits" in capsys.readouterr().out

@@ -11,7 +11,7 @@ import spectrum  # noqa: E402
 
 SCRIPT = pathlib.Path(spectrum.__file__)
 LENGTH = spectrum.RECORD_LENGTH
-EDGE = 512
+EDGE = 8192
 NOISE_BINS = EDGE - spectrum.FIRST_BIN + 1 - (2 * spectrum.TONE_SPREAD + 1)
 CLOCK = np.arange(LENGTH)
 
@@ -65,9 +65,10 @@ def run(*arguments):
 
 
 def test_coherent_bins_in_use():
-    assert spectrum.TONE_BINS == (31, 67, 131, 197, 263)
-    kilohertz = [bin_number * 2.56e6 / 2 ** 16 / 1e3 for bin_number in spectrum.TONE_BINS]
-    assert kilohertz == pytest.approx([1.21, 2.62, 5.12, 7.70, 10.27], abs=0.006)
+    assert LENGTH == 2 ** 20 and spectrum.FIRST_BIN == 80
+    assert spectrum.TONE_BINS == (497, 1073, 2097, 3153, 4209)
+    kilohertz = [bin_number * 2.56e6 / 2 ** 20 / 1e3 for bin_number in spectrum.TONE_BINS]
+    assert kilohertz == pytest.approx([1.21, 2.62, 5.12, 7.70, 10.28], abs=0.006)
     assert spectrum.band_edge_bin(LENGTH, 2.56e6, 20e3) == EDGE
 
 
@@ -78,35 +79,35 @@ def test_tone_in_flat_noise_gives_known_snr(tone_bin):
 
 
 def test_doubled_noise_power_costs_3_db():
-    tone = cosine(0.5, 131, 1.1)
-    base = spectrum.sndr_db(tone + flat_noise(2e-4), 131)
-    doubled = spectrum.sndr_db(tone + flat_noise(2e-4 * math.sqrt(2)), 131)
+    tone = cosine(0.5, 2097, 1.1)
+    base = spectrum.sndr_db(tone + flat_noise(2e-4), 2097)
+    doubled = spectrum.sndr_db(tone + flat_noise(2e-4 * math.sqrt(2)), 2097)
     assert base - doubled == pytest.approx(10 * math.log10(2), abs=0.05)
 
 
 def test_band_and_tone_edges():
-    floor = cosine(0.5, 67) + flat_noise(1e-6)
-    quiet = spectrum.sndr_db(floor, 67)
+    floor = cosine(0.5, 1073) + flat_noise(2e-7)
+    quiet = spectrum.sndr_db(floor, 1073)
     spur = 10 ** (-60 / 20) * 0.5
 
     # inside the band, and leaking past neither edge
-    assert spectrum.sndr_db(floor + cosine(spur, 505), 67) == pytest.approx(60, abs=0.1)
-    assert spectrum.sndr_db(floor + cosine(spur, 8), 67) == pytest.approx(60, abs=0.1)
-    assert spectrum.sndr_db(floor + cosine(spur, 67 + 8), 67) == pytest.approx(60, abs=0.1)
+    assert spectrum.sndr_db(floor + cosine(spur, EDGE - 3), 1073) == pytest.approx(60, abs=0.1)
+    assert spectrum.sndr_db(floor + cosine(spur, 83), 1073) == pytest.approx(60, abs=0.1)
+    assert spectrum.sndr_db(floor + cosine(spur, 1073 + 8), 1073) == pytest.approx(60, abs=0.1)
 
-    # above the band edge, below bin 5 and within the tone's bins +-4
-    for outside in (cosine(spur, 520), cosine(spur, 1), cosine(spur, 67 + 1), np.full(LENGTH, 0.1)):
-        assert spectrum.sndr_db(floor + outside, 67) == pytest.approx(quiet, abs=0.05)
+    # above the band edge, below bin 80 and within the tone's bins +-4
+    for outside in (cosine(spur, EDGE + 8), cosine(spur, 76), cosine(spur, 1073 + 1), np.full(LENGTH, 0.1)):
+        assert spectrum.sndr_db(floor + outside, 1073) == pytest.approx(quiet, abs=0.05)
 
 
-@pytest.mark.parametrize("spur_bin", [67 + 5, 67 - 5, 5, EDGE])
+@pytest.mark.parametrize("spur_bin", [1073 + 5, 1073 - 5, 80, EDGE])
 def test_spur_beside_an_edge_is_split_by_the_window(spur_bin):
     # the window spreads a coherent spur over its bin +-3 in the shares W0^2, W1^2, W2^2
     # and W3^2, and only the spur's own bin and the three on the noise side are counted
     coefficients = np.array([0.35875, 0.48829 / 2, 0.14128 / 2, 0.01168 / 2]) ** 2
     counted = coefficients.sum() / (coefficients[0] + 2 * coefficients[1:].sum())
-    samples = cosine(0.5, 67) + flat_noise(1e-7) + cosine(0.5e-3, spur_bin)
-    assert spectrum.sndr_db(samples, 67) == pytest.approx(60 - 10 * math.log10(counted), abs=0.02)
+    samples = cosine(0.5, 1073) + flat_noise(1e-7) + cosine(0.5e-3, spur_bin)
+    assert spectrum.sndr_db(samples, 1073) == pytest.approx(60 - 10 * math.log10(counted), abs=0.02)
 
 
 def test_window_holds_an_off_bin_tone():
@@ -116,7 +117,7 @@ def test_window_holds_an_off_bin_tone():
     assert window.mean() == pytest.approx(0.35875)
 
     # half a bin off, a rectangular window would leave the tone at about 13 dB
-    assert spectrum.sndr_db(cosine(0.5, 131.5), 131) > 80
+    assert spectrum.sndr_db(cosine(0.5, 2097.5), 2097) > 80
 
 
 def test_five_tones_in_both_orders_give_the_worst(tmp_path):
@@ -142,8 +143,8 @@ def test_five_tones_in_both_orders_give_the_worst(tmp_path):
 
 
 def test_modulator_record_is_plausible(tmp_path):
-    path = write_bits(tmp_path / "tone.txt", modulate(0.5, 131), header=False)
-    done, printed = run(f"{path}:131")
+    path = write_bits(tmp_path / "tone.txt", modulate(0.5, 2097), header=False)
+    done, printed = run(f"{path}:2097")
     assert done.returncode == 0, done.stderr
     assert 60 < printed["sndr_db"] < 90
 
@@ -156,36 +157,36 @@ def test_modulator_record_is_plausible(tmp_path):
     (lambda lines: lines.extend(["1"] * 10), "not a power of two"),
 ])
 def test_garbled_or_wrong_length_record_fails(tmp_path, change, message):
-    lines = [str(bit) for bit in modulate(0.5, 31)]
+    lines = [str(bit) for bit in modulate(0.5, 497)]
     change(lines)
     path = tmp_path / "tone.txt"
     path.write_text("\n".join(lines) + "\n")
-    done, _ = run(f"{path}:31")
+    done, _ = run(f"{path}:497")
     assert done.returncode != 0
     assert message in done.stderr
     assert done.stdout == ""
 
 
 def test_unequal_record_lengths_fail(tmp_path):
-    long = write_bits(tmp_path / "long.txt", modulate(0.5, 31))
-    short = write_bits(tmp_path / "short.txt", modulate(0.5, 31)[:LENGTH // 2])
-    done, _ = run(f"{long}:31", f"{short}:31")
+    long = write_bits(tmp_path / "long.txt", modulate(0.5, 497))
+    short = write_bits(tmp_path / "short.txt", modulate(0.5, 497)[:LENGTH // 2])
+    done, _ = run(f"{long}:497", f"{short}:497")
     assert done.returncode != 0
     assert "unlike the records before it" in done.stderr
     assert done.stdout == ""
 
 
 def test_missing_file_fails(tmp_path):
-    present = write_bits(tmp_path / "tone.txt", modulate(0.5, 31))
-    done, _ = run(f"{present}:31", f"{tmp_path / 'absent.txt'}:67")
+    present = write_bits(tmp_path / "tone.txt", modulate(0.5, 497))
+    done, _ = run(f"{present}:497", f"{tmp_path / 'absent.txt'}:1073")
     assert done.returncode != 0
     assert "cannot read" in done.stderr
     assert done.stdout == ""
 
 
-@pytest.mark.parametrize("argument", ["{path}", "{path}:", "{path}:3.5", "{path}:600", "{path}:2"])
+@pytest.mark.parametrize("argument", ["{path}", "{path}:", "{path}:3.5", "{path}:8200", "{path}:79"])
 def test_missing_or_bad_tone_bin_fails(tmp_path, argument):
-    path = write_bits(tmp_path / "tone.txt", modulate(0.5, 31))
+    path = write_bits(tmp_path / "tone.txt", modulate(0.5, 497))
     done, _ = run(argument.format(path=path))
     assert done.returncode != 0
     assert done.stdout == ""
@@ -195,4 +196,4 @@ def test_empty_record_fails(tmp_path):
     path = tmp_path / "empty.txt"
     path.write_text("# nothing recorded\n")
     with pytest.raises(spectrum.MeasureError):
-        spectrum.figures([(path, 31)])
+        spectrum.figures([(path, 497)])
