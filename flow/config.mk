@@ -1,9 +1,11 @@
-export DESIGN_NAME = trim_search
+export DESIGN_NAME = modulator_logic
 export PLATFORM    = ihp-sg13g2
 
 FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(DESIGN_CONFIG))))
 
-export VERILOG_FILES = $(FLOW_DIR)/../rtl/trim_search.sv
+export VERILOG_FILES = $(FLOW_DIR)/../rtl/trim_search.sv \
+                      $(FLOW_DIR)/../rtl/chop_divider.sv \
+                      $(FLOW_DIR)/../rtl/modulator_logic.sv
 export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
 
 # repair at both corners, as sign-off judges each alone

@@ -1,4 +1,4 @@
-current_design trim_search
+current_design modulator_logic
 
 set clk_period 390.625
 create_clock -name clk -period $clk_period [get_ports clk]
@@ -17,6 +17,6 @@ set_input_delay -min 0 -clock clk [get_ports bs]
 # rst_n is asynchronous to CLK and released through the two-stage synchroniser
 set_false_path -from [get_ports rst_n]
 
-# the modulator takes TRIM, CAL and RSTI in p1, so they must settle before CLK falls
+# the modulator takes TRIM, CAL, RSTI and CHOP in p1, so they must settle before CLK falls
 set_output_delay -max [expr {$clk_period / 2}] -clock clk [all_outputs]
 set_output_delay -min 0 -clock clk [all_outputs]

@@ -5,6 +5,7 @@ module modulator_model (
   input  logic       rsti,
   input  logic       cal,
   input  logic [5:0] trim,
+  input  logic       chop,
   input  real        vin,
   output logic       bs
 );
@@ -20,6 +21,7 @@ module modulator_model (
   localparam int KTC = 0;
   localparam int WHITE = 1;
   localparam int FLICKER = 2;
+  localparam int SWAP = FLICKER + MAX_SECTIONS;
 
   // corner parameters
   real fclk, vfs, temp_c, vdd;
@@ -39,7 +41,11 @@ module modulator_model (
   bit  missing_cal[0:63];
   real vos2;
 
-  bit ktc_on, white_on, flicker_on, ota2_offset_on;
+  // chopped first stage
+  real cgate, chop_suppression, vos_chop;
+  bit  known_cgate, known_suppression, known_vos_chop;
+
+  bit ktc_on, white_on, flicker_on, ota2_offset_on, swap_on;
   longint unsigned state[0:MAX_SECTIONS+2];
   real spare[0:MAX_SECTIONS+2];
   bit  has_spare[0:MAX_SECTIONS+2];
@@ -49,6 +55,7 @@ module modulator_model (
   real u_held, x1_held, x2_held;
   real flicker_state[0:MAX_SECTIONS-1];
   logic y, y_held, reset_p2;
+  logic swapped;
 
   // parameter file
 
@@ -86,6 +93,18 @@ module modulator_model (
       else if (name == "window") window = value;
       else if (name == "white1") white1 = value;
       else if (name == "vos2") vos2 = value;
+      else if (name == "cgate") begin
+        cgate = value;
+        known_cgate = 1'b1;
+      end
+      else if (name == "chop_suppression") begin
+        chop_suppression = value;
+        known_suppression = 1'b1;
+      end
+      else if (name == "vos_chop") begin
+        vos_chop = value;
+        known_vos_chop = 1'b1;
+      end
       else if ($sscanf(name, "vos_cal_%d", index) == 1) begin
         check_index(path, name, index, 0, 63);
         vos_cal[index] = value;
@@ -157,10 +176,12 @@ module modulator_model (
     white_on = noise != 0;
     flicker_on = noise != 0;
     ota2_offset_on = noise != 0;
+    swap_on = noise != 0;
     if ($value$plusargs("ktc=%d", noise)) ktc_on = noise != 0;
     if ($value$plusargs("white=%d", noise)) white_on = noise != 0;
     if ($value$plusargs("flicker=%d", noise)) flicker_on = noise != 0;
     if ($value$plusargs("ota2_offset=%d", noise)) ota2_offset_on = noise != 0;
+    if ($value$plusargs("swap=%d", noise)) swap_on = noise != 0;
     load(path);
     for (int stream = 0; stream <= MAX_SECTIONS + 2; stream++)
       state[stream] = splitmix(64'(seed) * 1000 + 64'(stream));
@@ -173,24 +194,43 @@ module modulator_model (
     y = 1'b1;
     y_held = 1'b1;
     reset_p2 = 1'b1;
+    swapped = 1'b0;
     bs = 1'b0;
   end
 
   // input-referred noise of OTA1 and the sampling switches, one sample a clock
 
   function automatic real input_noise(input real beta);
-    real kelvin, total, sample;
+    real kelvin, total, sample, flicker_sign;
     kelvin = temp_c + 273.15;
     total = 0.0;
     if (ktc_on) total += gauss(KTC) * $sqrt(4.0 * BOLTZMANN * kelvin / cs1);
     if (white_on) total += gauss(WHITE) * $sqrt(white1 * PI / 2.0 * beta * fu1);
+    flicker_sign = swapped ? -(1.0 - 2.0 / chop_suppression) : 1.0;
     for (int k = 0; k < flicker_sections; k++) begin
       sample = flicker_on ? gauss(FLICKER + k) : 0.0;
       flicker_state[k] = flicker_pole[k] * flicker_state[k] + flicker_gain[k] * sample;
-      total += flicker_state[k];
+      total += swapped ? flicker_sign * flicker_state[k] : flicker_state[k];
     end
     return total;
   endfunction
+
+  // a swap moves the pair's gate charge between the summing nodes, which locks the
+  // gate noise held in p1 and the chopper switches' kT/C into ci1
+  function automatic real swap_noise();
+    real kelvin, beta_p1, held;
+    kelvin = temp_c + 273.15;
+    beta_p1 = ci1 / (ci1 + cgate);
+    held = white1 * PI / 2.0 * beta_p1 * fu1 + BOLTZMANN * kelvin / cgate;
+    return gauss(SWAP) * $sqrt(held) * 2.0 * cgate / cs1;
+  endfunction
+
+  task automatic check_chop();
+    if (!known_cgate || !known_suppression || !known_vos_chop)
+      $fatal(1, "chop toggled, but cgate, chop_suppression or vos_chop is missing from the parameter file");
+    if (cgate <= 0.0 || chop_suppression < 1.0)
+      $fatal(1, "cgate must be positive and chop_suppression, straight over chopped offset, at least 1");
+  endtask
 
   // each output of an overloaded integrator stops at a rail, so the differential
   // output is clipped at +-vdd. The loop equations alone would let it run away.
@@ -198,12 +238,20 @@ module modulator_model (
     return value > vdd ? vdd : value < -vdd ? -vdd : value;
   endfunction
 
-  // p1 ends: cs1 holds the input, cs2a holds x1, cg holds x2
+  // p1 ends: cs1 holds the input, cs2a holds x1, cg holds x2. The chop phases change
+  // early in p1, so the chop state of this clock is the one present now.
 
   always @(negedge clk) begin
     real beta1;
+    logic swap;
+    swap = (chop === 1'b1 && !cal) != swapped;
+    if (swap) begin
+      check_chop();
+      swapped = !swapped;
+    end
     beta1 = ci1 / (ci1 + cp1 + cs1 + (cal ? 0.0 : cg));
     u_held = vin + input_noise(beta1);
+    if (swap && swap_on) u_held += swap_noise();
     x1_held = x1;
     x2_held = x2;
     y_held = y;
@@ -221,6 +269,7 @@ module modulator_model (
     end else begin
       ydac = y_held ? vfs : -vfs;
       offset = cal ? vos_cal[trim] : vos[trim];
+      if (swapped) offset = 2.0 * vos_chop - offset;
       if (cal && !known_cal[trim]) missing_cal[trim] = 1'b1;
       if (!cal && !known[trim]) missing[trim] = 1'b1;
       offset2 = ota2_offset_on ? vos2 : 0.0;

@@ -10,12 +10,18 @@ module overload_tb;
   logic [5:0] trim = 6'b100000;
   real vin = 0.0;
   logic bs;
+  logic chop, divided;
+  bit chopping;
 
-  int normal, overload, recovery, clocks, bin, code, counted, stage, integrated, fd;
+  int normal, overload, recovery, clocks, bin, code, chopped, counted, stage, integrated, fd;
   real amplitude, level, peak, period;
   string path;
 
   modulator_model dut (.*);
+
+  // chop as the logic drives it, from the divider reset by rsti, or held low
+  chop_divider divider (.clk, .rsti, .chop(divided));
+  assign chop = chopping && divided;
 
   initial begin
     if (!$value$plusargs("normal=%d", normal)) normal = 8192;
@@ -27,6 +33,8 @@ module overload_tb;
     if (!$value$plusargs("level=%f", level)) level = 0.0;
     if (!$value$plusargs("peak=%f", peak)) peak = 1.3;
     if (!$value$plusargs("code=%d", code)) code = 32;
+    if (!$value$plusargs("chop=%d", chopped)) chopped = 0;
+    chopping = chopped != 0;
     if (!$value$plusargs("out=%s", path)) path = "overload.txt";
     trim = code[5:0];
     counted = -1;

@@ -10,12 +10,18 @@ module stream_tb;
   logic [5:0] trim = 6'b100000;
   real vin = 0.0;
   logic bs;
+  logic chop, divided;
+  bit chopping;
 
-  int clocks, settle, bin, code, counted, fd;
+  int clocks, settle, bin, code, chopped, counted, fd;
   real amplitude, level, period;
   string path;
 
   modulator_model dut (.*);
+
+  // chop as the logic drives it, from the divider reset by rsti, or held low
+  chop_divider divider (.clk, .rsti, .chop(divided));
+  assign chop = chopping && divided;
 
   initial begin
     if (!$value$plusargs("clocks=%d", clocks)) clocks = 65536;
@@ -24,6 +30,8 @@ module stream_tb;
     if (!$value$plusargs("amplitude=%f", amplitude)) amplitude = 0.0;
     if (!$value$plusargs("level=%f", level)) level = 0.0;
     if (!$value$plusargs("code=%d", code)) code = 32;
+    if (!$value$plusargs("chop=%d", chopped)) chopped = 0;
+    chopping = chopped != 0;
     if (!$value$plusargs("out=%s", path)) path = "bits.txt";
     trim = code[5:0];
     counted = -1;

@@ -8,6 +8,7 @@ module sar_bench;
   localparam int  SETTLE_CLOCKS = 4;
   localparam int  COUNT_CLOCKS = 4096;
   localparam int  SEARCH_LIMIT = 30000;
+  localparam int  CHOP_CLOCKS = 32;
 
   logic       clk = 1'b0;
   logic       running = 1'b1;
@@ -15,10 +16,16 @@ module sar_bench;
   real        vin = 0.0;
   logic       bs;
   logic [5:0] trim;
-  logic       cal, rsti, done;
+  logic       cal, rsti, chop, done;
+  logic       free_chop, model_chop;
+  bit         chop_running = 1'b0;
 
-  trim_search search (.clk, .rst_n, .bs, .trim, .cal, .rsti, .done);
-  modulator_model model (.clk, .rsti, .cal, .trim, .vin, .bs);
+  modulator_logic digital (.clk, .rst_n, .bs, .trim, .cal, .rsti, .chop, .done);
+  modulator_model model (.clk, .rsti, .cal, .trim, .chop(model_chop), .vin, .bs);
+
+  // a second divider on the same rsti stands in for a chop that is not held low in the search
+  chop_divider free_divider (.clk, .rsti, .chop(free_chop));
+  assign model_chop = chop_running ? free_chop : chop;
 
   // clock, stopped low while running is clear
   initial forever begin
@@ -102,7 +109,8 @@ module sar_bench;
 
   // monitor, built from the pins alone
 
-  int         hold_edges, settle_edges, window_edges, trials, released_edges;
+  int         hold_edges, settle_edges, window_edges, trials, released_edges, chop_toggles;
+  logic       last_model_chop;
   bit         searching, in_window, settle_pin_valid;
   logic [5:0] window_trim, kept, last_trim;
   longint     s1, s2;
@@ -124,6 +132,7 @@ module sar_bench;
     in_window = 1'b0;
     settle_pin_valid = 1'b0;
     kept = '0;
+    chop_toggles = 0;
   endtask
 
   task automatic close_window();
@@ -150,6 +159,10 @@ module sar_bench;
   always @(posedge clk) begin
     if (rst_n) begin
       released_edges++;
+
+      if (!done && chop !== 1'b0) fail("chop not low during the search");
+      if (in_window && model_chop !== last_model_chop) chop_toggles++;
+      last_model_chop = model_chop;
 
       if (!searching) begin
         if (cal) begin
@@ -203,15 +216,31 @@ module sar_bench;
     @(negedge clk) rst_n = 1'b1;
   endtask
 
+  // chop rises on the 32nd rising edge after the one at which done rises, then
+  // toggles every 32 edges
+  task automatic check_chop_after_done();
+    logic expected;
+    for (int edges = 0; edges <= 4 * CHOP_CLOCKS + 2; edges++) begin
+      if (edges > 0) @(negedge clk);
+      expected = edges / CHOP_CLOCKS % 2 == 1;
+      if (chop !== expected) begin
+        fail($sformatf("chop %b at %0d clocks after done", chop, edges));
+        break;
+      end
+    end
+  endtask
+
   task automatic complete();
-    logic [5:0] expected;
+    logic [5:0] expected, found;
     int clocks;
+    string chopped;
     clocks = 0;
     while (!done && clocks < SEARCH_LIMIT) begin
       @(negedge clk);
       clocks++;
     end
     expected = rule_code();
+    found = trim;
     if (!done) fail($sformatf("no done within %0d clocks", SEARCH_LIMIT));
     else begin
       if (in_window) fail("done while counting");
@@ -219,12 +248,18 @@ module sar_bench;
       if (trim != expected) fail($sformatf("trim %b, rule %b", trim, expected));
       if (trim != kept) fail($sformatf("trim %b, monitor %b", trim, kept));
       if (cal || rsti) fail("cal or rsti still high at done");
+      if (chop_running && chop_toggles < 6 * COUNT_CLOCKS / CHOP_CLOCKS / 2)
+        fail($sformatf("chop toggled %0d times while counting", chop_toggles));
+      check_chop_after_done();
     end
     cases++;
     if (failed) failures++;
-    $display("case %0d %s: trim %b, rule %b, smallest trial offset %0.0f uV, %0d clocks, %s",
-             cases, label, trim, expected, rule_margin() * 1e6, clocks, failed ? "fail" : "pass");
+    chopped = "";
+    if (chop_running) chopped = $sformatf(", %0d chop edges while counting", chop_toggles);
+    $display("case %0d %s: trim %b, rule %b, smallest trial offset %0.0f uV, %0d clocks%s, %s",
+             cases, label, found, expected, rule_margin() * 1e6, clocks, chopped, failed ? "fail" : "pass");
     rst_n = 1'b0;
+    chop_running = 1'b0;
   endtask
 
   task automatic run_linear(input string name, input real v0, input real step);
@@ -245,6 +280,21 @@ module sar_bench;
     complete();
   endtask
 
+  // cal alone must hold the choppers straight while chop runs through the search
+  task automatic run_chopped(input string name, input real v0, input real step);
+    linear_table(v0, step);
+    chop_running = 1'b1;
+    start(name);
+    complete();
+  endtask
+
+  task automatic run_chopped_boundary(input string name, input int code, input real offset);
+    boundary_table(code, offset, STEP);
+    chop_running = 1'b1;
+    start(name);
+    complete();
+  endtask
+
   // the tester stops the clock, asserts rst_n, restarts the clock and releases it
   task automatic run_restart(input string name, input real v0);
     linear_table(v0, STEP);
@@ -255,7 +305,7 @@ module sar_bench;
     #50000;
     rst_n = 1'b0;
     #10;
-    if (!rsti || cal || done || trim != 6'b100000)
+    if (!rsti || cal || chop || done || trim != 6'b100000)
       fail("outputs not at their reset values with the clock stopped");
     #20000;
     running = 1'b1;
@@ -292,6 +342,9 @@ module sar_bench;
     run_uneven("uneven steps, offset -8.3 mV", -8.3e-3, 19);
 
     run_restart("restart after a clock stop, offset +7.7 mV", 7.7e-3);
+
+    run_chopped("offset +10.3 mV, chop running", 10.3e-3, STEP);
+    run_chopped_boundary("code 010110 at -50 uV, chop running", 22, -50e-6);
 
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);

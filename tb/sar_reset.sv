@@ -10,12 +10,12 @@ module sar_reset;
   logic       rst_n = 1'b1;
   logic       bs = 1'b0;
   logic [5:0] trim;
-  logic       cal, rsti, done;
-  logic [8:0] unknown;
+  logic       cal, rsti, chop, done;
+  logic [9:0] unknown;
   bit         armed = 1'b0;
   logic       finished;
 
-  trim_search search (.clk, .rst_n, .bs, .trim, .cal, .rsti, .done);
+  modulator_logic digital (.clk, .rst_n, .bs, .trim, .cal, .rsti, .chop, .done);
 
   initial forever begin
     #(PERIOD / 2);
@@ -31,12 +31,12 @@ module sar_reset;
     bs <= #40 lfsr[0];
   end
 
-  // unknown is one flag per output bit (trim[5:0], cal, rsti, done), set by any x or z
+  // unknown is one flag per output bit (trim[5:0], cal, rsti, chop, done), set by any x or z
   // sampled from the first assertion of rst_n on, so the figure counts output bits, not samples
   task automatic sample();
-    logic [8:0] outputs;
-    outputs = {trim, cal, rsti, done};
-    for (int index = 0; index < 9; index++)
+    logic [9:0] outputs;
+    outputs = {trim, cal, rsti, chop, done};
+    for (int index = 0; index < 10; index++)
       if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) unknown[index] = 1'b1;
   endtask
 

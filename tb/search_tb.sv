@@ -6,16 +6,24 @@ module search_tb;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
-  logic bs, cal, rsti, done;
+  logic bs, cal, rsti, chop, done;
+  logic free_chop, model_chop;
   logic [5:0] trim;
   real vin = 0.0;
   real period;
-  int clocks;
+  int clocks, chopped;
+  bit chopping;
 
-  trim_search search (.clk, .rst_n, .bs, .trim, .cal, .rsti, .done);
-  modulator_model macro (.clk, .rsti, .cal, .trim, .vin, .bs);
+  modulator_logic digital (.clk, .rst_n, .bs, .trim, .cal, .rsti, .chop, .done);
+  modulator_model macro (.clk, .rsti, .cal, .trim, .chop(model_chop), .vin, .bs);
+
+  // +chop=1 leaves chop running through the search, from a divider on the same rsti
+  chop_divider free_divider (.clk, .rsti, .chop(free_chop));
+  assign model_chop = chopping ? free_chop : chop;
 
   initial begin
+    if (!$value$plusargs("chop=%d", chopped)) chopped = 0;
+    chopping = chopped != 0;
     #0.001;
     period = 1e9 / macro.fclk;
     forever begin

@@ -214,8 +214,8 @@ def main(argv=None):
         code, clock_hz = trim_code(args.run / "params.txt")
         args.work.mkdir(parents=True, exist_ok=True)
         (args.work / "params.txt").write_text((args.run / "params.txt").read_text())
-        stream = model_run.compile_model(args.work, [model_run.MODEL, model_run.STREAM], "stream")
-        overload = model_run.compile_model(args.work, [model_run.MODEL, OVERLOAD_TB], "overload")
+        stream = model_run.compile_model(args.work, model_run.STREAM_SOURCES, "stream")
+        overload = model_run.compile_model(args.work, [model_run.MODEL, model_run.DIVIDER, OVERLOAD_TB], "overload")
     except RunError as error:
         print(f"model_records: {error}", file=sys.stderr)
         return 1

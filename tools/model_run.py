@@ -22,8 +22,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 MODEL = ROOT / "model" / "modulator.sv"
 STREAM = ROOT / "model" / "stream_tb.sv"
-STREAM_SOURCES = [MODEL, STREAM]
-SEARCH = [ROOT / "rtl" / "trim_search.sv", ROOT / "tb" / "search_tb.sv"]
+DIVIDER = ROOT / "rtl" / "chop_divider.sv"
+STREAM_SOURCES = [MODEL, DIVIDER, STREAM]
+SEARCH = [ROOT / "rtl" / "trim_search.sv", DIVIDER, ROOT / "rtl" / "modulator_logic.sv", ROOT / "tb" / "search_tb.sv"]
 
 BOLTZMANN = 1.380649e-23
 OSR = 64
@@ -432,28 +433,32 @@ def trim(header, netlist, folder):
 
     params = loop_parameters(folder, header, netlist, window=False)
     binary = compile_model(folder, [MODEL, *SEARCH], "search")
+    # noise off, noise on, then noise off with CHOP left toggling through the search
     codes = {}
-    for noise in (False, True):
+    for noise, chop in ((False, False), (True, False), (False, True)):
         for attempt in range(64):
             for code, value in table.items():
                 params[f"vos_cal_{code}"] = value
             write_parameters(folder / "params.txt", params)
-            text = simulate_model(folder, binary, ["+params=params.txt", f"+noise={int(noise)}", "+seed=7"],
-                                  f"search_noise{int(noise)}_{attempt}.log")
+            text = simulate_model(folder, binary, ["+params=params.txt", f"+noise={int(noise)}", "+seed=7",
+                                                   f"+chop={int(chop)}"],
+                                  f"search_noise{int(noise)}_chop{int(chop)}_{attempt}.log")
             missing = sorted({int(code) for code in re.findall(r"^missing offset: code (\d+) cal 1$", text, re.MULTILINE)})
             if not missing:
                 break
             sweep(missing)
         else:
             raise RunError("the search kept asking for offsets that were not simulated")
-        codes[noise] = modulator_run.trim_code(text)
+        codes[noise, chop] = modulator_run.trim_code(text)
 
     print_figures({
-        "code_diff": codes[False] - code_rule,
+        "code_diff": codes[False, False] - code_rule,
+        "code_diff_chop": codes[False, True] - code_rule,
         "code_rule": code_rule,
-        "code_search": codes[False],
-        "code_search_noisy": codes[True],
-        "disagreements_noisy": int(codes[True] != code_rule),
+        "code_search": codes[False, False],
+        "code_search_chop": codes[False, True],
+        "code_search_noisy": codes[True, False],
+        "disagreements_noisy": int(codes[True, False] != code_rule),
         "codes_simulated": len(table),
         "offset_untrimmed_mv": figure(runs[0], "offset_untrimmed_mv"),
         "offset_trimmed_mv": figure(runs[0], "offset_mv"),

@@ -18,9 +18,9 @@ SOURCES = model_run.STREAM_SOURCES
 CLOCKS = 2 ** 14
 
 
-def arguments(params, clocks=CLOCKS):
+def arguments(params, clocks=CLOCKS, chop=False):
     return [f"+params={params}", "+noise=1", "+seed=1", "+amplitude=0.5", f"+bin={spectrum.TONE_BINS[2] * clocks // spectrum.RECORD_LENGTH}",
-            f"+clocks={clocks}", f"+settle={model_run.SETTLE}", "+code=32"]
+            f"+clocks={clocks}", f"+settle={model_run.SETTLE}", "+code=32", f"+chop={int(chop)}"]
 
 
 def compare(first, second, count):
@@ -40,27 +40,28 @@ def main(argv=None):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    run_arguments = arguments(args.params.resolve())
 
+    # trimmed mode, then the conversion mode
     try:
         binary = model_run.verilate_model(folder, SOURCES, "stream_tb", args.jobs)
-        result = subprocess.run([str(binary), *run_arguments, "+out=verilator.txt"], cwd=folder,
-                                capture_output=True, text=True)
-        (folder / "verilator.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or "%Error" in result.stdout + result.stderr:
-            raise RunError(f"the verilator model failed, see {folder / 'verilator.log'}")
         icarus = model_run.compile_model(folder, SOURCES, "stream")
-        model_run.simulate_model(folder, icarus, [*run_arguments, "+out=icarus.txt"], "icarus.log")
-        differs = compare(folder / "verilator.txt", folder / "icarus.txt", CLOCKS)
+        for chop in (False, True):
+            run_arguments = arguments(args.params.resolve(), chop=chop)
+            mode = "chopped" if chop else "trimmed"
+            result = subprocess.run([str(binary), *run_arguments, f"+out=verilator_{mode}.txt"], cwd=folder,
+                                    capture_output=True, text=True)
+            (folder / f"verilator_{mode}.log").write_text(result.stdout + result.stderr)
+            if result.returncode != 0 or "%Error" in result.stdout + result.stderr:
+                raise RunError(f"the verilator model failed, see {folder / f'verilator_{mode}.log'}")
+            model_run.simulate_model(folder, icarus, [*run_arguments, f"+out=icarus_{mode}.txt"], f"icarus_{mode}.log")
+            differs = compare(folder / f"verilator_{mode}.txt", folder / f"icarus_{mode}.txt", CLOCKS)
+            if differs is not None:
+                raise RunError(f"Verilator and Icarus differ first at counted clock {model_run.SETTLE + differs}, "
+                               f"{mode} (see {folder})")
+            print(f"model_verilator: Verilator and Icarus agree on all {CLOCKS} bits ({' '.join(run_arguments[1:])})")
     except RunError as error:
         print(f"model_verilator: FAILED: {error}", file=sys.stderr)
         return 1
-
-    if differs is not None:
-        print(f"model_verilator: FAILED: Verilator and Icarus differ first at counted clock "
-              f"{model_run.SETTLE + differs} (see {folder})", file=sys.stderr)
-        return 1
-    print(f"model_verilator: Verilator and Icarus agree on all {CLOCKS} bits ({' '.join(run_arguments[1:])})")
     return 0
 
 

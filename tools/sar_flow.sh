@@ -4,8 +4,9 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${SIGNOFF_DIR:-$root/build}/flow
 config=$root/flow/config.mk
-results=$work/results/ihp-sg13g2/trim_search/base
-reports=$work/reports/ihp-sg13g2/trim_search/base
+design=modulator_logic
+results=$work/results/ihp-sg13g2/$design/base
+reports=$work/reports/ihp-sg13g2/$design/base
 flow=(make -C "$FLOW_HOME" DESIGN_CONFIG="$config" WORK_HOME="$work" NUM_CORES=1)
 
 mkdir -p "$work"

@@ -12,7 +12,7 @@ def stream(tmp_path_factory):
     folder = tmp_path_factory.mktemp("model")
     binary = folder / "stream.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "modulator.sv"),
-                    str(ROOT / "model" / "stream_tb.sv")], check=True)
+                    str(ROOT / "rtl" / "chop_divider.sv"), str(ROOT / "model" / "stream_tb.sv")], check=True)
 
     def run(*args, clocks=288):
         out = folder / "bits.txt"
@@ -58,7 +58,7 @@ def test_offset_enters_as_a_negative_input(stream, tmp_path):
     out = tmp_path / "bits.txt"
     binary = tmp_path / "stream.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "modulator.sv"),
-                    str(ROOT / "model" / "stream_tb.sv")], check=True)
+                    str(ROOT / "rtl" / "chop_divider.sv"), str(ROOT / "model" / "stream_tb.sv")], check=True)
     subprocess.run(["vvp", "-n", str(binary), f"+params={params}", f"+out={out}", "+clocks=288", "+noise=0",
                     "+level=0.25"], check=True, capture_output=True)
     bits = [int(line) for line in out.read_text().splitlines() if not line.startswith("#")]
@@ -69,7 +69,7 @@ def test_offset_enters_as_a_negative_input(stream, tmp_path):
 def test_missing_parameter_file_fails(tmp_path):
     binary = tmp_path / "stream.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "modulator.sv"),
-                    str(ROOT / "model" / "stream_tb.sv")], check=True)
+                    str(ROOT / "rtl" / "chop_divider.sv"), str(ROOT / "model" / "stream_tb.sv")], check=True)
     result = subprocess.run(["vvp", "-n", str(binary), f"+params={tmp_path / 'none.txt'}", f"+out={tmp_path / 'b.txt'}"],
                             capture_output=True, text=True)
     assert result.returncode != 0 or "cannot open" in result.stdout + result.stderr
@@ -80,7 +80,7 @@ def test_missing_supply_fails(tmp_path):
     params.write_text("".join(line + "\n" for line in IDEAL.read_text().splitlines() if not line.startswith("vdd ")))
     binary = tmp_path / "stream.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "modulator.sv"),
-                    str(ROOT / "model" / "stream_tb.sv")], check=True)
+                    str(ROOT / "rtl" / "chop_divider.sv"), str(ROOT / "model" / "stream_tb.sv")], check=True)
     result = subprocess.run(["vvp", "-n", str(binary), f"+params={params}", f"+out={tmp_path / 'b.txt'}", "+clocks=8"],
                             capture_output=True, text=True)
     assert "a loop parameter is missing" in result.stdout + result.stderr
@@ -93,7 +93,7 @@ def test_index_out_of_range_fails(tmp_path, line):
     params.write_text(IDEAL.read_text() + line + "\n")
     binary = tmp_path / "stream.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "modulator.sv"),
-                    str(ROOT / "model" / "stream_tb.sv")], check=True)
+                    str(ROOT / "rtl" / "chop_divider.sv"), str(ROOT / "model" / "stream_tb.sv")], check=True)
     result = subprocess.run(["vvp", "-n", str(binary), f"+params={params}", f"+out={tmp_path / 'b.txt'}", "+clocks=8"],
                             capture_output=True, text=True)
     assert f"{line.split()[0]} lies outside" in result.stdout + result.stderr

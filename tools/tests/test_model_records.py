@@ -187,7 +187,7 @@ def loop_states(inputs, limit, g=0.0017):
 def test_overload_bench_follows_the_clipped_loop(tmp_path):
     binary = tmp_path / "overload.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "modulator.sv"),
-                    str(ROOT / "model" / "overload_tb.sv")], check=True)
+                    str(ROOT / "rtl" / "chop_divider.sv"), str(ROOT / "model" / "overload_tb.sv")], check=True)
     out = tmp_path / "overload.txt"
     subprocess.run(["vvp", "-n", str(binary), f"+params={IDEAL}", f"+out={out}", "+noise=0", "+level=0.25",
                     "+normal=40", "+overload=64", "+recovery=100", "+peak=1.3"], check=True, capture_output=True)

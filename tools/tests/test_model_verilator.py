@@ -44,9 +44,11 @@ def test_missing_record_fails(tmp_path):
 def test_both_simulators_get_the_nominal_parameters_with_noise():
     arguments = model_verilator.arguments(model_verilator.NOMINAL)
     assert arguments[0] == f"+params={model_verilator.NOMINAL}" and "+noise=1" in arguments
-    assert f"+clocks={2 ** 14}" in arguments and "+bin=32" in arguments
+    assert f"+clocks={2 ** 14}" in arguments and "+bin=32" in arguments and "+chop=0" in arguments
+    assert "+chop=1" in model_verilator.arguments(model_verilator.NOMINAL, chop=True)
 
 
 def test_verilator_and_icarus_agree_bit_for_bit(tmp_path, capsys):
     assert model_verilator.main(["--work", str(tmp_path / "work"), "--jobs", "2"]) == 0
-    assert "agree on all 16384 bits" in capsys.readouterr().out
+    printed = capsys.readouterr().out
+    assert "agree on all 16384 bits" in printed and "+chop=0" in printed and "+chop=1" in printed
