@@ -52,7 +52,7 @@ vinn inn_src 0 pwl(0 {vcm+0.5m}
 + {12.75/fclk} {vcm-0.5m} {12.75/fclk+1n} {vcm+0.5m})
 rinn inn_src inn 1k
 
-xclocks vdd vss clk y yb rsti cal p1 p1b p1e p1eb p2 p2b p2e p2eb dp dpb dn dnb rsto rstob calo calob nonoverlap
+xclocks vdd vss clk y yb rsti cal vss p1 p1b p1e p1eb p2 p2b p2e p2eb dp dpb dn dnb rsto rstob calo calob cs csb cx cxb nonoverlap
 xdut vddc vss inp inn p1 y yb bs comparator
 
 * decision loads, about 20 fF with the dac gating inside the clock block

@@ -1,4 +1,4 @@
-.subckt nonoverlap VDD VSS CLK Y YB RSTI CAL P1 P1B P1E P1EB P2 P2B P2E P2EB DP DPB DN DNB RSTO RSTOB CALO CALOB
+.subckt nonoverlap VDD VSS CLK Y YB RSTI CAL CHOP P1 P1B P1E P1EB P2 P2B P2E P2EB DP DPB DN DNB RSTO RSTOB CALO CALOB CS CSB CX CXB
 
 * clock input
 xclkn_n clkn CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -48,9 +48,9 @@ xearly2_na early2 set2 early2_s VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p a
 xearly2_nb early2_s VDD VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xearly2_pa early2 set2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* dummy load on late1 to match the dac gating on late2
-xdummy1_n VSS late1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdummy1_p VDD late1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* dummy load on late1 to match the dac gating on late2, less the chop latch clock
+xdummy1_n VSS late1 VSS VSS sg13_lv_nmos w=1.7u l=0.13u ng=1 as=0.578p ad=0.578p ps=4.08u pd=4.08u $ 2u less the latch clock's 0.3u
+xdummy1_p VDD late1 VDD VDD sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ 2u less the latch clock's 0.6u
 
 * one equal gate ahead of every output pair
 xdrv1_na drv1 late1 drv1_s VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -160,5 +160,71 @@ xcalo_n CALO caln VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 xcalo_p CALO caln VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcalob_n CALOB calp VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcalob_p CALOB calp VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* chop request, low while a swap is wanted. cal forces straight.
+xcalc_n calc CAL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcalc_p calc CAL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xwant_na want CHOP want_s VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xwant_nb want_s calc VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xwant_pa want CHOP VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xwant_pb want calc VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* latch clock from late1
+xlenb_n lenb late1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlenb_p lenb late1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xlen_n len lenb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlen_p len lenb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* latch transparent while p1 is high. chop moves a few ns after clk rises,
+* while p2 is still ending, so it passes once late1 rises and lands in that p1.
+* a chop or cal change late in p1 would reach the outputs in p2.
+xlin_n latch len want VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xlin_p latch lenb want VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xswap_n swap latch VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xswap_p swap latch VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xstraight_n straight swap VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xstraight_p straight swap VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xlfb_n latch lenb straight VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlfb_p latch len straight VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* chop set gates, low while a state is requested and the other one is off
+xdrvs_na drvs straight drvs_s VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xdrvs_nb drvs_s backx VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xdrvs_pa drvs straight VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xdrvs_pb drvs backx VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xdrvx_na drvx swap drvx_s VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xdrvx_nb drvx_s backs VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xdrvx_pa drvx swap VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xdrvx_pb drvx backs VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* chop outputs for 150 fF, built like the phase outputs
+xcs_tn cs_g VDD drvs VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcs_tp cs_g VSS drvs VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcs_in csb_g drvs VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcs_ip csb_g drvs VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcs_on CS cs_g VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcs_op CS cs_g VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcsb_on CSB csb_g VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcsb_op CSB csb_g VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+xcx_tn cx_g VDD drvx VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcx_tp cx_g VSS drvx VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcx_in cxb_g drvx VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcx_ip cxb_g drvx VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcx_on CX cx_g VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcx_op CX cx_g VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcxb_on CXB cxb_g VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcxb_op CXB cxb_g VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* break before make from the loaded complements, through long devices for a gap
+* of at least 1.5 ns
+xbacks_an backs_m CSB VSS VSS sg13_lv_nmos w=0.2u l=1.8u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xbacks_ap backs_m CSB VDD VDD sg13_lv_pmos w=0.2u l=1.8u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xbacks_bn backs backs_m VSS VSS sg13_lv_nmos w=0.2u l=1.8u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xbacks_bp backs backs_m VDD VDD sg13_lv_pmos w=0.2u l=1.8u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xbackx_an backx_m CXB VSS VSS sg13_lv_nmos w=0.2u l=1.8u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xbackx_ap backx_m CXB VDD VDD sg13_lv_pmos w=0.2u l=1.8u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xbackx_bn backx backx_m VSS VSS sg13_lv_nmos w=0.2u l=1.8u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xbackx_bp backx backx_m VDD VDD sg13_lv_pmos w=0.2u l=1.8u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 
 .ends nonoverlap
