@@ -1,7 +1,7 @@
 CONFIG := signoff/modulator.toml
 PYTHON ?= python3
 
-.PHONY: all run test signoff comparator crossings sar flow layout layout-rules layout-plot model-records plots model-verilator clean
+.PHONY: all run test signoff comparator crossings sar flow layout layout-rules layout-plot model-records model-seeds trimmed plots model-verilator clean
 
 all: test
 
@@ -28,7 +28,7 @@ sar:
 	signoff sim $(CONFIG) sar_bench --corner tt -j 1
 	signoff sim $(CONFIG) sar_reset --corner tt -j 1
 
-# stock openroad flow on the trim search logic, into build/flow
+# stock openroad flow on the whole logic (trim search and chop divider), into build/flow
 flow:
 	tools/sar_flow.sh
 
@@ -51,6 +51,18 @@ layout-plot: layout
 model-records: layout
 	signoff sim $(CONFIG) model_sine --corner tt -j 1 --out build/records
 	$(PYTHON) tools/model_records.py build/records/spec/model_sine/tt --work build/records/model --jobs 2
+
+# model_sine at every corner, then its tones again with a second seed set
+model-seeds: layout
+	signoff sim $(CONFIG) model_sine --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/seeds
+	for corner in tt ss_cold ss_hot ff_hot; do \
+		$(PYTHON) tools/model_run.py retone build/seeds/spec/model_sine/$$corner --first-seed 6 --chop || exit 1; \
+		$(PYTHON) tools/model_run.py retone build/seeds/spec/model_sine/$$corner --first-seed 6 || exit 1; \
+	done
+
+# the trimmed mode's mod_dc25 at the three other corners, outside ci
+trimmed: layout
+	signoff sim $(CONFIG) mod_dc25_trimmed --corner ss_cold,ss_hot,ff_hot -j 3 --out build/trimmed
 
 # datasheet plots; sndr_amplitude.png is redrawn from doc/model_records.csv
 plots: layout

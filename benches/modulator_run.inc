@@ -5,6 +5,7 @@
 .param tclk={1/fclk}
 .param trel={32*tclk+5n}
 .param tstart={trel+32*tclk}
+.param tchop={trel-5n+32*tclk+2n}
 .param clocks=289
 .param tstop={trel+clocks*tclk}
 .csparam tstop_cs={tstop}
@@ -21,6 +22,12 @@ vrst rstpin 0 pwl(0 0 1u {vdd} {trel} {vdd} {trel+1n} 0)
 rrst rstpin rsti 1k
 vcal calpin 0 0
 rcal calpin cal 1k
+
+* chop level as the logic drives it in the conversion mode: low for the first
+* 32 clocks after the release, then toggled every 32 clocks, 2 ns after a
+* rising edge; held low in the trimmed mode
+vchop choppin 0 pulse(0 {vdd*chop} {tchop} 1n 1n {32*tclk-1n} {64*tclk})
+rchop choppin chop 1k
 
 * input and reference through their source impedances
 vip vippin 0 pwl(0 0 1u {vcm+share*(vrefp-vrefn)/2})
@@ -48,7 +55,7 @@ rt2 t2pin t2 1k
 rt1 t1pin t1 1k
 rt0 t0pin t0 1k
 
-xdut vdd 0 clk vip vin vrefp vrefn vcm t5 t4 t3 t2 t1 t0 cal rsti bs modulator
+xdut vdd 0 clk vip vin vrefp vrefn vcm t5 t4 t3 t2 t1 t0 cal rsti chop bs modulator
 cbs bs 0 20f
 
 .save v(clkpin) v(rstpin) v(bs) i(vdd)

@@ -8,6 +8,8 @@ ota1 common-mode loop gain in both clock phases
 * every node lets it converge
 .option rshunt=1e13
 
+* every ota below holds its chopper straight (CS and CXB high)
+
 vdd vdd 0 {vdd}
 vcm vcmsrc 0 {vcm}
 vrefp vrpsrc 0 {vrefp}
@@ -23,7 +25,7 @@ vrefn vrnsrc 0 {vrefn}
 xbias vdd vss vcmi1 vcmi2 ib1 ib1c ib2 bias
 xd2 ib2 ib2 vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 rcm vcmsrc vcm 50
-xdut vdd vss gp gn outp outn xp xn cmg vcm ib1 ib1c ota1
+xdut vdd vss gp gn outp outn xp xn cmg vcm ib1 ib1c vdd vss vss vdd ota1
 xdac vdd vss cmg xp xn vdd vss vss vss vss vss vss trimdac
 
 xci1p outp sn cap_cmim w=51.6u l=51.6u
@@ -47,11 +49,14 @@ rs2n c2n vss 0.001
 cwirep outp vss 50f
 cwiren outn vss 50f
 
-* dc of the floating summing nodes, a fixture
+* dc of the floating summing nodes, a fixture. the gates also take the differential output
+* back at dc, so that the differential mode has an operating point of its own
 rdcp sp vcmi1 1e8
 rdcn sn vcmi1 1e8
-rdgp gp vcmi1 1e8
-rdgn gn vcmi1 1e8
+rdgp gp dcp 1e8
+rdgn gn dcn 1e8
+edcp dcp vss value={v(vcmi1) - (v(outp) - v(outn))/2}
+edcn dcn vss value={v(vcmi1) + (v(outp) - v(outn))/2}
 
 iinp vss xp dc 0 ac 1
 iinn vss xn dc 0 ac 1
@@ -69,7 +74,7 @@ xd2 ib2 ib2 vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 rcm vcmsrc vcm 50
 ebuf gsrc vss vcmi1 vss 1
 vg gsrc g dc 0 ac 1
-xdut vdd vss g g outp outn xp xn cmg vcm ib1 ib1c ota1
+xdut vdd vss g g outp outn xp xn cmg vcm ib1 ib1c vdd vss vss vdd ota1
 xdac vdd vss cmg xp xn vdd vss vss vss vss vss vss trimdac
 xcs2p outp vss cap_cmim w=16.3u l=16.3u
 xcs2n outn vss cap_cmim w=16.3u l=16.3u
@@ -86,7 +91,7 @@ xd2 ib2 ib2 vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 rcm vcmsrc vcm 50
 ebuf gbuf vss vcmi1 vss 1
 eofs g gbuf ofs vss 1
-xdut vdd vss g g outp outn xp xn cmg vcm ib1 ib1c ota1
+xdut vdd vss g g outp outn xp xn cmg vcm ib1 ib1c vdd vss vss vdd ota1
 xdac vdd vss cmg xp xn vdd vss vss vss vss vss vss trimdac
 .ends cm_return
 

@@ -1,7 +1,7 @@
-.subckt integrator1 VDD VSS VIP VIN VREFP VREFN VCM VCMI1 X1P X1N X2P X2N P1 P1B P1E P1EB P2 P2B P2E P2EB DP DPB DN DNB RSTO RSTOB CALO CALOB T5 T4 T3 T2 T1 T0 IB IBC
+.subckt integrator1 VDD VSS VIP VIN VREFP VREFN VCM VCMI1 X1P X1N X2P X2N P1 P1B P1E P1EB P2 P2B P2E P2EB DP DPB DN DNB RSTO RSTOB CALO CALOB T5 T4 T3 T2 T1 T0 IB IBC CS CSB CX CXB
 
 * ota and trim
-xota VDD VSS SP SN X1P X1N XP XN CMG VCM IB IBC ota1
+xota VDD VSS SP SN X1P X1N XP XN CMG VCM IB IBC CS CSB CX CXB ota1
 xtrim VDD VSS CMG XP XN T5 T4 T3 T2 T1 T0 CALO trimdac
 
 * sampling and dac capacitors, 1 pF each (25.77 um square)

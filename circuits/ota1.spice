@@ -1,8 +1,8 @@
-.subckt ota1 VDD VSS INP INN OUTP OUTN XP XN CMG VCM IB IBC
+.subckt ota1 VDD VSS INP INN OUTP OUTN XP XN CMG VCM IB IBC CS CSB CX CXB
 
 * tail-less input pair, drains straight to the first-stage outputs
-xm1p XP INP VSS VSS sg13_lv_nmos w=25u l=4u ng=4 ad=4.25p as=6.375p pd=26.36u ps=39.54u $ 100 um2, gm/id near 12
-xm1n XN INN VSS VSS sg13_lv_nmos w=25u l=4u ng=4 ad=4.25p as=6.375p pd=26.36u ps=39.54u $ matches xm1p
+xm1p XP gatep VSS VSS sg13_lv_nmos w=25u l=4u ng=4 ad=4.25p as=6.375p pd=26.36u ps=39.54u $ 100 um2, gm/id near 12
+xm1n XN gaten VSS VSS sg13_lv_nmos w=25u l=4u ng=4 ad=4.25p as=6.375p pd=26.36u ps=39.54u $ matches xm1p
 
 * common-mode replica into the cmg diode, sinks return the common-mode current
 xm2p CMG INP VSS VSS sg13_lv_nmos w=12.5u l=4u ng=2 ad=2.125p as=4.25p pd=13.18u ps=26.36u $ half of xm1p
@@ -12,8 +12,8 @@ xm4p XP CMG VDD VDD sg13_lv_pmos w=19.5u l=1.5u ad=6.63p as=6.63p pd=39.68u ps=3
 xm4n XN CMG VDD VDD sg13_lv_pmos w=19.5u l=1.5u ad=6.63p as=6.63p pd=39.68u ps=39.68u $ matches xm4p
 
 * output stage
-xm5p OUTP XP VDD VDD sg13_lv_pmos w=30u l=1u ng=3 ad=6.8p as=6.8p pd=41.36u ps=41.36u $ 40 ua for the second pole
-xm5n OUTN XN VDD VDD sg13_lv_pmos w=30u l=1u ng=3 ad=6.8p as=6.8p pd=41.36u ps=41.36u $ matches xm5p
+xm5p OUTP drivep VDD VDD sg13_lv_pmos w=30u l=0.9u ng=3 ad=6.8p as=6.8p pd=41.36u ps=41.36u $ 40 ua for the second pole, short for less gate capacitance beside the chopper
+xm5n OUTN driven VDD VDD sg13_lv_pmos w=30u l=0.9u ng=3 ad=6.8p as=6.8p pd=41.36u ps=41.36u $ matches xm5p
 xm6p OUTP IBC cp VSS sg13_lv_nmos w=20u l=1u ng=8 ad=3.4p as=4.25p pd=22.72u ps=28.4u $ cascode for output gain
 xm6n OUTN IBC cn VSS sg13_lv_nmos w=20u l=1u ng=8 ad=3.4p as=4.25p pd=22.72u ps=28.4u $ matches xm6p
 xm7p cp IB VSS VSS sg13_lv_nmos w=20u l=2u ng=8 ad=3.4p as=4.25p pd=22.72u ps=28.4u $ 8 x ib, low vdsat
@@ -22,8 +22,8 @@ xm8 IB IB VSS VSS sg13_lv_nmos w=2.5u l=2u ad=0.85p as=0.85p pd=5.68u ps=5.68u $
 xm9 IBC IBC VSS VSS sg13_lv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ cascode gate, two overdrives
 
 * miller compensation
-xrzp XP zp VSS rppd w=1u l=22u $ zero near the ugf
-xrzn XN zn VSS rppd w=1u l=22u $ matches xrzp
+xrzp drivep zp VSS rppd w=1u l=22u $ zero near the ugf
+xrzn driven zn VSS rppd w=1u l=22u $ matches xrzp
 xccp zp OUTP cap_cmim w=36.4u l=36.4u $ 2 pf, sets sampled noise
 xccn zn OUTN cap_cmim w=36.4u l=36.4u $ matches xccp
 
@@ -55,4 +55,25 @@ xm25 CMG hold VSS VSS sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.6
 xm26 CMG flip VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 0.5 to 0.7 ua, keeps xm25 on for either sign of the error
 xci hold VSS cap_cmim w=20u l=20u $ 0.6 pf; a mos gate here leaks enough at ff_hot to offset the pair
 
+* the choppers come last, because a device added above would move the mismatch draw of every
+* device after it
+
+* input chopper, CS straight and CX crossed
+* the summing nodes sit near vcmi1, where nmos alone gives 95 to 330 ohm over the corners
+xcip INP CS gatep VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ short channel, least charge per swap
+xcxn INN CX gatep VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ matches xcip
+xcin INN CS gaten VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ matches xcip
+xcxp INP CX gaten VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ matches xcip
+
+* output chopper, transmission gates between the first-stage outputs and the output stage, 2 to
+* 5 kohm over the corners. every femtofarad here lowers the pole of the zero resistor with the
+* output stage's gate, so the gates are small and the resistance is not
+xcsnp XP CS drivep VSS sg13_lv_nmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ l = 0.3 um for the lower threshold, carries the low supply
+xcspp XP CSB drivep VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ carries the high supply
+xcxnn XN CX drivep VSS sg13_lv_nmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches xcsnp
+xcxpn XN CXB drivep VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matches xcspp
+xcsnn XN CS driven VSS sg13_lv_nmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches xcsnp
+xcspn XN CSB driven VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matches xcspp
+xcxnp XP CX driven VSS sg13_lv_nmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches xcsnp
+xcxpp XP CXB driven VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matches xcspp
 .ends ota1

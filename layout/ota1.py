@@ -5,15 +5,27 @@ import pya
 # devices as in circuits/ota1.spice, w and l in um
 # mos: model, drain, gate, source, w, l, ng
 MOS = {
-    "xm1p": ("n", "XP", "INP", "VSS", 25, 4, 4),
-    "xm1n": ("n", "XN", "INN", "VSS", 25, 4, 4),
+    "xcip": ("n", "INP", "CS", "gatep", 10, 0.13, 2),
+    "xcin": ("n", "INN", "CS", "gaten", 10, 0.13, 2),
+    "xcxp": ("n", "INP", "CX", "gaten", 10, 0.13, 2),
+    "xcxn": ("n", "INN", "CX", "gatep", 10, 0.13, 2),
+    "xm1p": ("n", "XP", "gatep", "VSS", 25, 4, 4),
+    "xm1n": ("n", "XN", "gaten", "VSS", 25, 4, 4),
     "xm2p": ("n", "CMG", "INP", "VSS", 12.5, 4, 2),
     "xm2n": ("n", "CMG", "INN", "VSS", 12.5, 4, 2),
     "xm3": ("p", "CMG", "CMG", "VDD", 15, 1.5, 1),
     "xm4p": ("p", "XP", "CMG", "VDD", 19.5, 1.5, 1),
     "xm4n": ("p", "XN", "CMG", "VDD", 19.5, 1.5, 1),
-    "xm5p": ("p", "OUTP", "XP", "VDD", 30, 1, 3),
-    "xm5n": ("p", "OUTN", "XN", "VDD", 30, 1, 3),
+    "xcsnp": ("n", "XP", "CS", "drivep", 2, 0.3, 1),
+    "xcspp": ("p", "XP", "CSB", "drivep", 1, 0.13, 1),
+    "xcsnn": ("n", "XN", "CS", "driven", 2, 0.3, 1),
+    "xcspn": ("p", "XN", "CSB", "driven", 1, 0.13, 1),
+    "xcxnp": ("n", "XP", "CX", "driven", 2, 0.3, 1),
+    "xcxpp": ("p", "XP", "CXB", "driven", 1, 0.13, 1),
+    "xcxnn": ("n", "XN", "CX", "drivep", 2, 0.3, 1),
+    "xcxpn": ("p", "XN", "CXB", "drivep", 1, 0.13, 1),
+    "xm5p": ("p", "OUTP", "drivep", "VDD", 30, 0.9, 3),
+    "xm5n": ("p", "OUTN", "driven", "VDD", 30, 0.9, 3),
     "xm6p": ("n", "OUTP", "IBC", "cp", 20, 1, 8),
     "xm6n": ("n", "OUTN", "IBC", "cn", 20, 1, 8),
     "xm7p": ("n", "cp", "IB", "VSS", 20, 2, 8),
@@ -36,8 +48,8 @@ MOS = {
 }
 # rppd: ends, w, l
 RES = {
-    "xrzp": ("XP", "zp", 1, 22),
-    "xrzn": ("XN", "zn", 1, 22),
+    "xrzp": ("drivep", "zp", 1, 22),
+    "xrzn": ("driven", "zn", 1, 22),
     "xr1p": ("OUTP", "average", 0.5, 1000),
     "xr1n": ("OUTN", "average", 0.5, 1000),
     "xr3": ("average", "sense", 0.5, 500),
@@ -53,10 +65,10 @@ CAP = {
     "xcsn": ("OUTN", "sense", 14.14, 14.14),
     "xci": ("hold", "VSS", 20, 20),
 }
-PORTS = "VDD VSS INP INN OUTP OUTN XP XN CMG VCM IB IBC".split()
+PORTS = "VDD VSS INP INN OUTP OUTN XP XN CMG VCM IB IBC CS CSB CX CXB".split()
 
 # trunk order, so that each pair has a quiet net between its halves
-TRUNKS = "VSS XP CMG XN VDD OUTP sense OUTN IB cp IBC cn ref flip average midpoint hold load tail".split()
+TRUNKS = "VSS XP CMG XN VDD drivep hold driven OUTP sense OUTN IB cp IBC cn ref flip average midpoint load tail CS CX".split()
 
 # longest straight resistor segment, um
 SEGMENT = 125
@@ -107,12 +119,17 @@ def square(layer, x, y, size):
     box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def stack(x, y, low, high):
+def stack(x, y, low, high, pad=True, bus=None):
+    # on a bus the landing keeps the bus height, so that close landings leave no notch
     for i in range(METALS.index(low), METALS.index(high)):
         big = CUTS[i] == "topvia1"
         square(CUTS[i], x, y, 0.42 if big else 0.19)
-        square(METALS[i], x, y, 0.62 if big else 0.38)
-        square(METALS[i + 1], x, y, 1.64 if big else 0.38)
+        if pad or METALS[i] != low:
+            square(METALS[i], x, y, 0.62 if big else 0.38)
+        if METALS[i + 1] == bus and not big:
+            box(bus, x - 0.19, y - BUS / 2, x + 0.19, y + BUS / 2)
+        else:
+            square(METALS[i + 1], x, y, 1.64 if big else 0.38)
 
 
 def um(value):
@@ -132,17 +149,24 @@ class Block:
         self.kind, self.tap_net, self.tap_sides = kind, tap_net, tap_sides
         self.cells, self.shapes, self.pins = [], [], []
         self.top = self.bottom = self.right = 0.0
+        self.inner = {}
+        self.spans = {}
+        self.matched = []
 
     def pin(self, x, y, side, net, layer, width=RISER):
         self.pins.append((x, y, side, net, layer, width))
 
+    def channels(self):
+        edges = [("top", self.top, 1), ("bottom", self.bottom, -1)]
+        return edges + [(side, y, sign) for side, (y, sign) in self.inner.items()]
+
     def tracks(self):
-        order = {"top": [], "bottom": []}
+        order = {side: [] for side, edge, sign in self.channels()}
         for x, y, side, net, layer, width in self.pins:
             if net not in order[side] and not (side in self.tap_sides and net == self.tap_net):
                 order[side].append(net)
         tracks = {}
-        for side, sign, edge in (("top", 1, self.top), ("bottom", -1, self.bottom)):
+        for side, edge, sign in self.channels():
             for i, net in enumerate(order[side]):
                 tracks[(side, net)] = edge + sign * (0.9 + i * PITCH)
             if side in self.tap_sides:
@@ -168,21 +192,67 @@ class Block:
             wire(layer, x0 + x, y0 + y, x0 + x, ty, width)
             if side in self.tap_sides and net == self.tap_net:
                 continue
-            stack(x0 + x, ty, *sorted((layer, self.bus_layer), key=METALS.index))
+            # a metal1 riser already encloses its via, and a pad would crowd risers 0.51 um apart
+            pad = not (layer == "m1" and width >= RISER)
+            stack(x0 + x, ty, *sorted((layer, self.bus_layer), key=METALS.index), pad=pad, bus=self.bus_layer)
             buses[(side, net)].append(x0 + x)
+
+        # matched nets get buses of one length
+        for first, second in self.matched:
+            for side, edge, sign in self.channels():
+                one, other = buses.get((side, first)), buses.get((side, second))
+                if one and other:
+                    ends = [min(one + other), max(one + other)]
+                    one += ends
+                    other += ends
 
         # tie rows, with the bus on top of their metal1
         for side in self.tap_sides:
             ty = y0 + tracks[(side, self.tap_net)]
-            pcell("ptap1" if self.kind == "n" else "ntap1", x0, ty - 0.5, w=self.right, l=1.0)
-            box("m2", x0 + 0.23, ty - 0.42, x0 + self.right - 0.23, ty + 0.42)
-            for k in range(int(self.right - 1.0) + 1):
-                square("via1", x0 + 0.5 + k, ty, 0.19)
-            buses[(side, self.tap_net)] += [x0 + 0.5, x0 + self.right - 0.5]
+            left, right = self.spans.get(side, (0.0, self.right))
+            left, right = x0 + left, x0 + right
+            pcell("ptap1" if self.kind == "n" else "ntap1", left, ty - 0.5, w=right - left, l=1.0)
+            box("m2", left + 0.23, ty - 0.42, right - 0.23, ty + 0.42)
+            for k in range(int(right - left - 1.0) + 1):
+                square("via1", left + 0.5 + k, ty, 0.19)
+            buses[(side, self.tap_net)] += [left + 0.5, right - 0.5]
         if self.kind == "p":
             lo, hi = self.extent()
             box("nwell", x0 - 0.6, y0 + lo - GAP / 2, x0 + self.right + 0.6, y0 + hi + GAP / 2)
         return [(net, y0 + tracks[(side, net)], xs, self.bus_layer) for (side, net), xs in buses.items() if xs]
+
+
+def mos_row(block, units, y0, up, down, centres=None):
+    # left to right from x = 0, or each unit centred on its own x
+    x, left, top = 0.0, None, y0
+    for i, (name, count, mirror, dummy) in enumerate(units):
+        model, drain, gate, source, w, l, ng = MOS[name]
+        if dummy:
+            drain = gate = source = block.tap_net
+        finger = w / ng
+        step = l + 0.38
+        if centres:
+            x = centres[i] - 0.15 - count * step / 2
+        left = x if left is None else min(left, x)
+        block.cells.append(("nmos" if model == "n" else "pmos", x, y0,
+                            dict(w=finger * count, l=float(l), ng=str(count))))
+        nets = [source if k % 2 == 0 else drain for k in range(count + 1)]
+        if mirror:
+            nets.reverse()
+        for k, net in enumerate(nets):
+            block.pin(x + 0.15 + k * step, y0 + finger / 2, up, net, "m1")
+
+        # gate strip at least 0.3 um wide, so that short gates still enclose their contacts
+        gates = [x + 0.34 + k * step + l / 2 for k in range(count)]
+        reach = max(l / 2, 0.15)
+        block.shapes.append(("poly", gates[0] - reach, y0 - 0.58, gates[-1] + reach, y0 - 0.18))
+        for gx in gates:
+            block.shapes.append(("cont", gx - 0.08, y0 - 0.46, gx + 0.08, y0 - 0.30))
+        block.shapes.append(("m1", gates[0] - 0.13, y0 - 0.50, gates[-1] + 0.13, y0 - 0.26))
+        block.pin(gates[0], y0 - 0.38, down, gate, "m1")
+        top = max(top, y0 + finger)
+        x += count * step + 0.30 + GAP
+    return left, x - GAP, top
 
 
 def mos_block(units, tap_net, ties=("bottom",), dummies=True):
@@ -190,31 +260,43 @@ def mos_block(units, tap_net, ties=("bottom",), dummies=True):
     block = Block("m2", kind, tap_net, ties)
     if dummies:
         units = [(units[0][0], 1, False, True)] + units + [(units[-1][0], 1, False, True)]
-    x = 0.0
-    for name, count, mirror, dummy in units:
-        model, drain, gate, source, w, l, ng = MOS[name]
-        if dummy:
-            drain = gate = source = tap_net
-        finger = w / ng
-        step = l + 0.38
-        block.cells.append(("nmos" if kind == "n" else "pmos", x, 0,
-                            dict(w=finger * count, l=float(l), ng=str(count))))
-        nets = [source if k % 2 == 0 else drain for k in range(count + 1)]
-        if mirror:
-            nets.reverse()
-        for k, net in enumerate(nets):
-            block.pin(x + 0.15 + k * step, finger / 2, "top", net, "m1")
-        gates = [x + 0.34 + k * step + l / 2 for k in range(count)]
-        block.shapes.append(("poly", x + 0.34, -0.58, gates[-1] + l / 2, -0.18))
-        for gx in gates:
-            block.shapes.append(("cont", gx - 0.08, -0.46, gx + 0.08, -0.30))
-        block.shapes.append(("m1", gates[0] - 0.13, -0.50, gates[-1] + 0.13, -0.26))
-        block.pin(gates[0], -0.38, "bottom", gate, "m1")
-        block.top = max(block.top, finger)
-        x += count * step + 0.30 + GAP
-    block.right = x - GAP
+    _, block.right, block.top = mos_row(block, units, 0.0, "top", "bottom")
     block.bottom = -0.58
     return block
+
+
+def add_under(block, units, matched):
+    # a second row below the first, sharing the first row's gate tracks, with its own tie row
+    block.pins = [pin[:2] + ("middle",) + pin[3:] if pin[2] == "bottom" else pin for pin in block.pins]
+    block.inner["middle"] = (block.bottom, -1)
+    block.matched += matched
+    units = [(units[0][0], 1, False, True)] + units + [(units[-1][0], 1, False, True)]
+
+    # units sit midway between the upper row's gate risers, mirrored about its axis
+    risers = sorted(pin[0] for pin in block.pins if pin[2] == "middle")
+    axis = block.right / 2
+    gaps = sorted(g for g in ((a + b) / 2 for a, b in zip(risers, risers[1:])) if g > axis + 0.01)
+    half = len(units) // 2
+    if len(gaps) < half:
+        raise SystemExit(f"{len(units)} units do not fit under a row with {len(gaps)} gaps on either side")
+    centres = [2 * axis - g for g in gaps[:half][::-1]] + [axis] * (len(units) % 2) + gaps[:half]
+
+    nets = {pin[3] for pin in block.pins if pin[2] == "middle"}
+    for name, count, mirror, dummy in units:
+        model, drain, gate, source, w, l, ng = MOS[name]
+        nets |= {block.tap_net} if dummy else {drain, source}
+    finger = max(MOS[name][4] / MOS[name][6] for name, *rest in units)
+    y0 = block.bottom - 0.9 - (len(nets) - 1) * PITCH - 0.9 - finger
+    first = len(block.pins)
+    left, right, _ = mos_row(block, units, y0, "middle", "bottom", centres)
+
+    new = [pin[0] for pin in block.pins[first:] if pin[2] == "middle"]
+    room = min(abs(a - b) for a in new for b in risers)
+    if room < 0.6:
+        raise SystemExit(f"lower row risers come {room:.2f} um from the upper row's")
+    block.bottom = y0 - 0.58
+    block.tap_sides += ("bottom",)
+    block.spans["bottom"] = (left - 0.5, right + 0.5)
 
 
 def interleaved(names):
@@ -231,6 +313,12 @@ def interleaved(names):
 
 def pairs(*names):
     return [(name, MOS[name][-1], i % 2 == 1, False) for i, name in enumerate(names)]
+
+
+def mirrored(left, right):
+    # right[i] is the partner of left[i], drawn as its mirror image
+    return ([(name, MOS[name][-1], False, False) for name in left]
+            + [(name, MOS[name][-1], True, False) for name in reversed(right)])
 
 
 def passive_block(names, side):
@@ -283,14 +371,19 @@ def passive_block(names, side):
 
 
 # floorplan: transistor rows left of the trunks, resistors right of them, capacitors above both
+# the input chopper sits under the quad and shares its gate tracks
+# the output chopper's pmos sits between xm5p and xm5n, its nmos in the top row
+quad = mos_block(interleaved(["xm1p", "xm1n", "xm2p", "xm2n"]), "VSS", ties=("top",))
+add_under(quad, mirrored(["xcip", "xcxn"], ["xcin", "xcxp"]), [("gatep", "gaten"), ("INP", "INN")])
 LEFT = [
     mos_block(pairs("xm8", "xm9", "xm10", "xm12", "xm13", "xm11"), "VSS", dummies=False),
     mos_block(pairs("xm7p", "xm7n"), "VSS"),
     mos_block(pairs("xm6p", "xm6n"), "VSS"),
-    mos_block(interleaved(["xm1p", "xm1n", "xm2p", "xm2n"]), "VSS"),
+    quad,
     mos_block(interleaved(["xm4p", "xm3", "xm4n"]), "VDD", ties=("bottom", "top")),
-    mos_block(pairs("xm5p", "xm5n", "xm14", "xm15", "xm20", "xm21", "xm22", "xm26"), "VDD"),
-    mos_block(pairs("xm23", "xm24", "xm25"), "VSS", dummies=False),
+    mos_block(pairs("xm14", "xm15", "xm20", "xm21", "xm22", "xm26")
+              + mirrored(["xm5p", "xcspp", "xcxpn"], ["xm5n", "xcspn", "xcxpp"]), "VDD"),
+    mos_block(pairs("xm23", "xm24", "xm25") + mirrored(["xcsnp", "xcxnn"], ["xcsnn", "xcxnp"]), "VSS", dummies=False),
 ]
 RIGHT = [passive_block(["xr1p", "xr1n", "xr3", "xr4", "xr2p", "xr2n"], "top")]
 ABOVE = passive_block(["xccp", "xrzp", "xcsp", "xci", "xcsn", "xrzn", "xccn"], "bottom")
@@ -332,8 +425,8 @@ for net, ys in ends.items():
     if net in trunk_x:
         wire("m3", trunk_x[net], min(ys), trunk_x[net], max(ys), BUS)
 
-# port labels
-for net in PORTS:
+# port labels, and the pair's gates, which ota1_noise probes
+for net in PORTS + ["gatep", "gaten"]:
     if net in trunk_x:
         x, y, layer = trunk_x[net], sum(ends[net]) / len(ends[net]), "m3"
     else:

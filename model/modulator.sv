@@ -228,8 +228,10 @@ module modulator_model (
   task automatic check_chop();
     if (!known_cgate || !known_suppression || !known_vos_chop)
       $fatal(1, "chop toggled, but cgate, chop_suppression or vos_chop is missing from the parameter file");
-    if (cgate <= 0.0 || chop_suppression < 1.0)
-      $fatal(1, "cgate must be positive and chop_suppression, straight over chopped offset, at least 1");
+    // below 1 the chopped offset exceeds the straight one, as with a chopper that
+    // does not swap, and the same form still holds for the flicker
+    if (cgate <= 0.0 || chop_suppression <= 0.0)
+      $fatal(1, "cgate and chop_suppression, straight over chopped offset, must be positive");
   endtask
 
   // each output of an overloaded integrator stops at a rail, so the differential

@@ -142,6 +142,7 @@ def loop_parameters(folder, header, netlist, window=True):
 
     place, noise = run_block(folder, "ota1_noise.sp", header, netlist)
     params["cp1"] = figure(noise, "cin_pf") * 1e-12
+    params["cgate"] = figure(noise, "cgate_pf") * 1e-12
     try:
         fit = flicker_fit.figures(place / "noise.txt", params["fclk"])
     except MeasureError as error:
@@ -156,6 +157,15 @@ def loop_parameters(folder, header, netlist, window=True):
     _, ota2_offset = run_block(folder, "ota2_offset.sp", header, netlist)
     params["vos2"] = figure(ota2_offset, "offset2_mv") * 1e-3
     return params
+
+
+def chop_parameters(folder, header, netlist):
+    """The chopped mode's offset and the suppression of the straight offset, without mismatch."""
+    _, chop = run_block(folder, "chop_offset.sp", header, netlist)
+    return {
+        "vos_chop": figure(chop, "chop_offset_mv") * 1e-3,
+        "chop_suppression": 10 ** (figure(chop, "suppression_db") / 20),
+    }
 
 
 def trimmed_offset(folder, header, netlist):
@@ -254,6 +264,9 @@ def printed_parameters(params, code, offset):
         "cs2b_pf": params["cs2b"] * 1e12,
         "ci2_pf": params["ci2"] * 1e12,
         "cp1_pf": params["cp1"] * 1e12,
+        "cgate_pf": params["cgate"] * 1e12,
+        "chop_offset_mv": params["vos_chop"] * 1e3,
+        "chop_suppression_db": 20 * math.log10(params["chop_suppression"]),
         "white_nv": math.sqrt(params["white1"]) * 1e9,
         "flicker_v2": params["flicker_inband_v2"],
         "flicker_fit_err_db": params["flicker_fit_err_db"],
@@ -267,6 +280,7 @@ def printed_parameters(params, code, offset):
 def model_inputs(folder, header, netlist):
     """Parameters at the DC rule's code, written to params.txt, the code, and OTA1's offset there."""
     params = loop_parameters(folder, header, netlist)
+    params.update(chop_parameters(folder, header, netlist))
     code, offset = trimmed_offset(folder, header, netlist)
     params[f"vos_{code}"] = offset
     write_parameters(folder / "params.txt", params)
@@ -291,10 +305,11 @@ def tones(folder, binary, params, code, chop, first_seed=1):
 def sine(header, netlist, folder, first_seed=1):
     params, code, offset = model_inputs(folder, header, netlist)
     binary = verilate_model(folder, STREAM_SOURCES, "stream_tb")
+    chopped = tones(folder, binary, params, code, chop=True, first_seed=first_seed)
     trimmed = tones(folder, binary, params, code, chop=False, first_seed=first_seed)
+    print_figures(chopped)
     print_figures({name.replace("sndr_db", "sndr_trimmed_db"): value for name, value in trimmed.items()
                    if name.startswith("sndr_db")})
-    print_figures(trimmed)
     print_figures(printed_parameters(params, code, offset))
     return 0
 
@@ -326,7 +341,8 @@ def retone(run, first_seed, chop):
     folder.mkdir(exist_ok=True)
     shutil.copyfile(run / "params.txt", folder / "params.txt")
     binary = verilate_model(folder, STREAM_SOURCES, "stream_tb")
-    print_figures(tones(folder, binary, params, code, chop, first_seed))
+    figures = tones(folder, binary, params, code, chop, first_seed)
+    print_figures({name if chop else name.replace("sndr_db", "sndr_trimmed_db"): value for name, value in figures.items()})
     return 0
 
 
