@@ -147,23 +147,35 @@ echo swap_charge_back_fc = $&swap_charge_back_fc
 echo swap_offset_mv = $&swap_offset_mv
 echo chop_offset_mv = $&chop_offset_mv
 
-* suppression at the ends of the trim range, where the straight offset is large
+* suppression at the ends of the trim range, where the straight offset is large. a fresh
+* operating point there found a wrong solution of the servo loop at ff_hot, so bit 5 is
+* swept from the reset code's neighbour to the end code and the last point is read.
 let suppression_db = 1000
 foreach level 0 $high
-  foreach bit vt5 vt4 vt3 vt2 vt1 vt0
+  foreach bit vt4 vt3 vt2 vt1 vt0
     alter $bit dc = $level
   end
-  op
+  if $level = 0
+    dc vt5 $high 0 -0.05
+  else
+    dc vt5 0 $high 0.05
+  end
   let vos = 1000*(v(inp) - v(inn))
-  set straight = "$&vos"
+  let last = vos[length(vos) - 1]
+  set straight = "$&last"
   setplot const
   alter vcs dc = 0
   alter vcsb dc = $high
   alter vcx dc = $high
   alter vcxb dc = 0
-  op
+  if $level = 0
+    dc vt5 $high 0 -0.05
+  else
+    dc vt5 0 $high 0.05
+  end
   let vos = 1000*(v(inp) - v(inn))
-  set swapped = "$&vos"
+  let last = vos[length(vos) - 1]
+  set swapped = "$&last"
   setplot const
   alter vcs dc = $high
   alter vcsb dc = 0
