@@ -25,8 +25,10 @@ rcal calpin cal 1k
 
 * chop level as the logic drives it in the conversion mode: low for the first
 * 32 clocks after the release, then toggled every 32 clocks, 2 ns after a
-* rising edge; held low in the trimmed mode
-vchop choppin 0 pulse(0 {vdd*chop} {tchop} 1n 1n {32*tclk-1n} {64*tclk})
+* rising edge. in the trimmed mode the source stays low and its edges are put
+* past the end of the run, because their breakpoints beside the clock edges
+* only add steps there.
+vchop choppin 0 pulse(0 {vdd*chop} {tchop+(1-chop)*tstop} 1n 1n {32*tclk-1n} {64*tclk})
 rchop choppin chop 1k
 
 * input and reference through their source impedances

@@ -11,6 +11,37 @@ input. A decimation filter outside the macro takes the in-band signal up to
 first integrator's OTA, and a small block of logic finds the trim code in
 production with the modulator itself as the comparator.
 
+Modes
+-----
+
+The macro converts in the chopped conversion mode. The logic beside it
+toggles CHOP every 32 clocks, and two choppers inside the first OTA swap its
+input pair, its common-mode sinks and the trim DAC's outputs at fs/64 =
+40 kHz. Their offset and flicker noise move to 40 kHz and its odd harmonics,
+outside the band and on the nulls of a sinc3 decimator by 64. The offset
+left in this mode comes from what lies outside the choppers (the sampling
+switches, the choppers' own charge injection and the output stage). The
+trim code does not act on it, and it stays within 1 mV over mismatch without
+trim.
+
+With CHOP held low the choppers stay straight and the macro is the trimmed
+modulator, whose offset the 6-bit trim code cancels. The trim search runs in
+this mode. CAL high also holds the choppers straight, whatever CHOP does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 55
+
+   * - Mode
+     - CHOP
+     - Use
+   * - conversion
+     - toggled every 32 clocks
+     - normal operation; every figure below unless marked trimmed
+   * - trimmed
+     - low
+     - trim search, and the offset and trim figures
+
 Function
 --------
 
@@ -92,6 +123,11 @@ Pins
    * - RSTI
      - input
      - high resets both integrators
+   * - CHOP
+     - input
+     - chop state; toggled every 32 clocks just after a rising CLK edge in
+       the conversion mode, low in the trimmed mode; ignored while CAL is
+       high
    * - BS
      - output
      - bitstream, 1 for a positive decision
@@ -138,6 +174,35 @@ It must be held from power-up until the bias has settled, and for at least
 modes recover. RSTI is released just after a rising edge of CLK, and BS
 sampled at the next rising edge is the first clock of a measurement. That
 first bit was decided while the integrators were still reset.
+
+CHOP must change only early in p1, a few ns after a rising edge of CLK, as a
+register clocked on that edge does; so must CAL. The non-overlap generator
+latches CHOP while p1 is high and turns it into two break-before-make chop
+phases, so the choppers change early in the same p1, after p2 has ended and
+well before the early phase p1e falls. A change made late in p1 would pass
+into p2, during integration. The logic's chop divider is cleared by RSTI, so
+the choppers are straight for the first 32 clocks after RSTI is released and
+then toggle every 32 clocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Chop timing, schematic, four corners (nonoverlap)
+     - Min
+     - Max
+   * - Both chop phases off at a change (break before make)
+     - 2.02 ns
+     - 3.32 ns
+   * - First chop phase change after p2 falls
+     - 3.79 ns
+     - 6.18 ns
+   * - CLK rising to the last chop phase change
+     - 8.34 ns
+     - 13.80 ns
+   * - Last chop phase change ahead of p1e falling
+     - 182.8 ns
+     - 187.6 ns
 
 Electrical characteristics
 --------------------------
@@ -386,9 +451,13 @@ at the trial code. The transistor DC sweep applies the same binary rule to
 the DC offset at each trial code, and trim_agree compares the two on every
 mismatch sample.
 
-The search logic's pins connect to the macro as follows. Every output is a
-register that changes just after a rising edge of CLK, and BS is sampled on
-the rising edge.
+The search runs in the trimmed mode. The logic top (``rtl/modulator_logic.sv``)
+holds the search and the chop divider (``rtl/chop_divider.sv``), and keeps
+CHOP low until the search is done. The divider is cleared by the RSTI that
+the search drives, so CHOP first rises 32 clocks after done does and then
+toggles every 32 clocks. The logic's pins connect to the macro as follows.
+Every output is a register that changes just after a rising edge of CLK, and
+BS is sampled on the rising edge.
 
 .. list-table::
    :header-rows: 1
@@ -416,6 +485,9 @@ the rising edge.
    * - rsti
      - output
      - to RSTI, high in reset and between trials
+   * - chop
+     - output
+     - to CHOP; low until done, then toggled every 32 clocks
    * - done
      - output
      - high once the code is found, until the next reset
@@ -435,7 +507,7 @@ Tester sequence
      - until the bias settles, at least 5 us
    * - 2
      - Hold rst_n of the search logic low with CLK running. The logic holds
-       RSTI high, CAL low and TRIM at 100000.
+       RSTI high, CAL low, CHOP low and TRIM at 100000.
      - at least 2 clocks
    * - 3
      - Release rst_n. The logic holds RSTI for 34 running clocks, then
@@ -443,8 +515,9 @@ Tester sequence
        decision clock each, with CAL high.
      - 24,640 clocks, 9.63 ms at 2.56 MHz
    * - 4
-     - Read TRIM[5:0] once done is high; CAL and RSTI are then low and the
-       modulator converts.
+     - Read TRIM[5:0] once done is high; CAL and RSTI are then low. CHOP
+       stays low for 32 more clocks, and the macro then converts in the
+       conversion mode. Keep CHOP low to convert in the trimmed mode.
      -
    * - 5
      - After any stop of CLK, repeat from step 2.

@@ -262,6 +262,105 @@ What the attempts show
    output stage's gate-source voltage. That last condition is what attempt 4
    missed at the hot corners, and it sets the headroom at 1.08 V.
 
+Chopped first stage
+-------------------
+
+Output chopper capacitance
+   The first output chopper (NMOS 10 um at L = 0.3 um beside PMOS 10 um at
+   0.13 um, two fingers) cost 3.4 deg of phase margin at tt. A plain 1.2 kOhm
+   resistor in its place cost 0.1 deg, so the loss was capacitance: 20 fF on
+   XP cost 1.2 deg at ff, 1.32 V, 0 C, and on the output stage's gate 0.8 deg,
+   because it lowers the pole of the zero resistor with that gate. The output
+   chopper is now minimal transmission gates (NMOS 2 um at 0.3 um, PMOS 1 um
+   at 0.13 um), 2.0 to 5.0 kOhm over the corners.
+
+Phase margin at the fast cold crossing
+   With the chopper in place, the zero resistor alone peaked at 53.4 deg at
+   ff, 1.32 V, 0 C, bcs, +20 mV (21 um), and any shorter resistor took the
+   unity-gain frequency at ff, 1.08 V, 105 C, wcs, -20 mV under 15 MHz. Four
+   other changes were tried on the schematic and not kept: CMFB lead
+   capacitors cut to 50 fF (CMFB margin 34.9 deg at ff, 1.32 V, 0 C, wcs),
+   the lead capacitors moved across xr3 (CMFB 32 deg), a triode PMOS across
+   the zero resistor (worse at every corner from its gate capacitance), and
+   the output stage at ten times ib (gain at peak swing 58.9 dB at ss_hot);
+   halving the drain junction of xm4 moved the output common mode by
+   -236 mV. The output devices xm5p and xm5n are now 0.9 um long instead of
+   1 um, which cuts the capacitance of the output stage's gate, and the zero
+   resistor stays at 22 um: 55.8 deg at that crossing on the schematic,
+   62.7 deg at ff_hot. Extracted, the same crossing gives 51.4 deg
+   (``signoff sim tests/cases/crossings.toml ota1_ac --corner ff_high_cold
+   --at dcm=0.02``), which is listed; ff_hot gives 59.3 deg.
+
+CMFB testbench without a differential operating point
+   With the chopper in place the DC sweep of ota1_cmfb stopped on a time step
+   too small, because the common-mode loop copies left the differential mode
+   without an operating point of its own. The gates' 1e8 ohm DC resistors now
+   also feed the differential output back at DC; on the circuit without the
+   chopper the figures did not move.
+
+CMRR and the order of the devices
+   ota1_cmrr read 39.4 dB in one of 16 samples at tt with the chopper devices
+   listed first in the subcircuit. The same draw gave 39.4 dB with every
+   switch shorted, so the cause was the reshuffled mismatch draws, not the
+   chopper: a device added above moves the draw of every device after it.
+   The chopper devices are listed last, and the worst of 16 samples is
+   42.5 dB on the schematic.
+
+Chop phase landing in p2
+   The chop latch is transparent while p1 is high, so a change of CHOP or CAL
+   made late in p1 passes into p2. The first nonoverlap testbench released
+   CAL at the falling clock edge, and the choppers swapped at the start of p2.
+   The logic moves CHOP and CAL a few ns after a rising edge, and the
+   testbench now drives them that way. The hazard is written beside the
+   latch.
+
+Chop phase row with no unit prefix
+   The first row on the chop phases while CAL is high took their largest
+   excursion in mV (0.013 mV against a limit of 100). signoff read so small
+   a figure against that limit as a missing unit prefix and reported it as
+   not measured. The row now takes the worst line level as a share of the
+   supply (at least 90%), and the excursion is printed beside it.
+
+Wrong operating point at the end codes
+   chop_offset read 742 mV for the straight offset at code 000000 in one of
+   16 samples at ff_hot on the extracted OTA1, against about 26 mV in every
+   other sample, and the suppression fell to 6.3 dB. A fresh operating point
+   at that code found a second solution of the servo loop. The end codes are
+   now reached by a DC sweep of bit 5 from the neighbouring code, whose last
+   point is read (50.8 to 87.4 dB over four samples at ff_hot).
+
+Bitstreams split from the first clock in the conversion mode
+   With the choppers in the macro, the tt transient of mod_dc25 differs from
+   the model from its first counted bit, and lags -2, 0 and +2 tie over the
+   first 64 clocks, although the ones density agrees exactly. The first bit is
+   decided while both integrators are shorted, so it turns on residues that
+   the model, starting from zero, does not have (Early split of the
+   bitstreams at ss_cold). No further change to the reset was tried, and
+   model_lag stays listed.
+
+CMRR tail on the extracted OTA1
+   ota1_cmrr reads 39.6 dB in one of 16 samples at tt on the extracted OTA1
+   with its choppers, and 38.3 dB worst of 64 (3 below 40 dB); the schematic
+   gives 42.5 dB worst of 16 and 40.3 dB worst of 64. The extracted netlist
+   lists its devices in another order, so its samples are another draw of the
+   same spread. With the kit's mm_ok=0 switching mismatch off group by group
+   (schematic, 64 samples at tt), the input pair and the common-mode sinks
+   each give about 0.30% rms of common-mode to differential conversion, the
+   trim DAC 0.06%, and the output stage, CMFB, choppers and replica almost
+   none; Pelgrom's law with the kit's coefficients (3.9 mV um NMOS, 2.2 mV um
+   PMOS) gives the same for the sinks at gm/ID 8.1. The pair cannot grow,
+   because its gate capacitance sets the input chopper's pole. One attempt
+   made the sinks 33.6/3 um in four fingers (3.45 times the area at the same
+   current): the worst of 64 rose to 41.7 dB extracted, but the CMFB loop
+   lost its margin at every corner (-36 to -82 deg) and the phase margin at
+   ff_hot fell to 58.0 deg. The sinks are single 19.5 um fingers, wider than
+   the kit's 10 um finger limit, and the model raises the threshold of such a
+   finger (0.362 V at 19.5 um against 0.351 V at 10 um, tt, L = 1.5 um). Split
+   into two legal 8.7 um fingers at the same size, gm4 falls from 220 to
+   213 uS and the CMFB margin goes negative too, so the CMFB's balance rests
+   on that model effect. The change was not kept; the row is listed, and the
+   sinks need their fingers and the CMFB retuned together.
+
 Second OTA
 ----------
 
@@ -577,3 +676,29 @@ Early split of the bitstreams at ss_cold
 
    The present reset stays, and the lag row is listed.
 
+
+Seed scatter of the SNDR figure
+   On 2^16-clock records one tone's SNDR moved by about 0.4 dB from seed to
+   seed, so the worst of five tones read low and moved between seed sets, and
+   the 72.1 dB at tt was a draw of the seeds. model_sine now takes 2^20-clock
+   records in the Verilator build of the model (0.9 s for a 2^20-clock record,
+   where Icarus took 2.2 s for 2^16 clocks), with the tones at bins 497, 1073, 2097, 3153 and 4209 and
+   the band from bin 80 to bin 8192. Before the chopper, two seed sets on the
+   same parameters gave 72.06 and 72.14 dB at ff_hot and 72.09 and 71.97 dB
+   at ss_hot for the trimmed modulator (README, SNDR seed sets), so the row
+   could not be held in that mode.
+
+Chopped offset above the straight one
+   The model first stopped when the measured suppression was below 1, that is
+   when the chopped offset exceeds the straight one. A chopper that does not
+   swap gives exactly that ratio, and a planted fault must run the model to
+   fail model_sndr, not stop it. The model now stops only for a suppression
+   of zero or less; the same form holds for any positive ratio.
+
+One transient a bench
+   mod_dc25 and model_agree had shared each corner's transient through a lock
+   and a stored result in signoff's output folder. A stale or failed result
+   could then stand behind another bench's row. mod_dc25 now runs the block
+   decks, the DC trim rule, the transient and the model from the same release
+   of RSTI, and prints every figure taken from that transient; model_agree,
+   the store and the extra signoff slots are gone.

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reading and hand calculation,
 with small loop models and no circuit simulation. A second reading of the plan
 later added R10 to R13, a review of the first transistor build added R14 to
-R19, and a review of the revised plan added R20 to R24. Each finding below is stated as a failing case, with
+R19, and a review of the revised plan added R20 to R24. A review of the built
+specification added R25 to R30, and a review of the chopped first stage and
+the decimator R31 to R37. Each finding below is stated as a failing case, with
 its severity, the change made to the plan or circuit, the run that covers it,
 and where it stands on the current transistor schematic. "Not built" means the
 part that carries the fix (model, trim search logic, layout) does not exist
@@ -212,8 +214,7 @@ yet, and the item is listed in ``signoff/pending``.
      - mod_dc25 and mod_dcm50 are command benches: the DC trim rule on bias,
        OTA1 and the trim DAC at operating points, then the transient with the
        code found; the transient's tolerance is chosen side by side at every
-       corner; mod_dc25 and model_agree share each corner's transient within
-       one signoff run.
+       corner; each transient runs in one bench (R27).
      - README CPU table; CI wall and CPU time
      - four clean-clone CI runs of the same decks took 1464 to 1841 s and
        146.5 to 182.0 CPU-min on 8 cores as the machine's speed moved; a run
@@ -256,3 +257,122 @@ yet, and the item is listed in ``signoff/pending``.
        formula), the spectrum script (known SNR, a factor of 2, five unequal
        tones in both orders) and the lag script (+1 and -1 with their sign,
        ties refused)
+   * - R25
+     - On a 2^16-clock record one tone's SNDR scatters by about 0.4 dB from
+       seed to seed, so the worst of five tones reads low and moves by half a
+       decibel between seed sets; the 72.1 dB that passed at tt was a draw of
+       the seeds.
+     - serious
+     - 2^20-clock records in the Verilator build of the model, tones at bins
+       497, 1073, 2097, 3153 and 4209, each taken as its bin +-4, band from
+       bin 80 to bin 8192, fixed seeds.
+     - model_sine at every corner; the spectrum script's tests at the new
+       length; make model-seeds
+     - built; two seed sets before and after the chopper in the README
+   * - R26
+     - In the trimmed mode the model misses 72 dB, because OTA1's in-band
+       flicker (2.5e-10 to 4.7e-10 V2, nearly all from the common-mode sinks)
+       cannot be cut within the first stage at 1.08 V.
+     - serious
+     - A chopped first stage as the conversion mode: choppers inside OTA1
+       around the pair, the sinks and the trim DAC, toggled every 32 clocks.
+     - model_sine in the conversion mode at every corner (row model_sndr),
+       the trimmed mode's figure printed beside it
+     - met: 72.34 dB worst at ff_hot, 71.94 dB in the trimmed mode there
+       (make model-seeds, OTA1 extracted)
+   * - R27
+     - mod_dc25 and model_agree shared one transient through a lock and a
+       stored result in signoff's output folder, a cache between benches.
+     - serious
+     - mod_dc25 runs the transient and the model from the same release of
+       RSTI and prints density, power, model minus transistor density and lag;
+       model_agree is gone.
+     - mod_dc25; CI time before and after in the README
+     - built
+   * - R28
+     - The reset leaves the last p2's DAC and input charge on x1 and x2, so
+       the transistor bitstream leaves the model's early and no lag is
+       decided.
+     - moderate
+     - A reset that leaves both integrators at zero, or the row listed.
+     - mod_dc25 prints the lag (own row model_lag)
+     - three earlier attempts recorded, none further; listed
+   * - R29
+     - No transistor run overloads the modulator, while OTA1's CMFB has a
+       phase dip near 60 kHz that could ring after a loss of loop gain.
+     - moderate
+     - A transistor overload run outside CI at ss_cold and ff_hot.
+     - make overload
+     - not built; listed
+   * - R30
+     - The worst CMRR of 64 samples sat 0.7 dB over its row, and the choppers
+       add mismatched switches in series with the input pair.
+     - moderate
+     - Chopper switches matched and mirrored with the input quad; CMRR taken
+       on the drawn chopper.
+     - ota1_cmrr over 16 samples, extracted; 64 samples once
+     - see the README (CMRR over 64 samples)
+   * - R31
+     - Each swap of the input chopper moves the pair's gate charge between
+       the floating summing nodes and locks the gate noise held in p1 into
+       Ci1; chopped at fs/2 that adds about 8.7e-10 V2 in band.
+     - serious
+     - Chop at fs/64, a null of the sinc3; the model adds the swap term from
+       the gate capacitance and the p1 feedback factor of the block runs.
+     - ota1_noise prints cgate_pf and beta_p1; chop_offset's transient gives
+       the charge per swap
+     - built: 0.72 to 0.81 pF and 0.82 to 0.87 at the four corners; 1 to 4 fC
+       a swap over 16 samples
+   * - R32
+     - The choppers' resistance and capacitance cost phase margin at fu,
+       against 60.4 deg at ff_hot and 55.6 deg at ff, 1.32 V, 0 C, bcs,
+       +20 mV.
+     - serious
+     - Minimal output transmission gates and the output devices at
+       L = 0.9 um; the zero resistor stays at 22 um.
+     - ota1_ac straight and swapped at every corner, extracted; the crossings
+       run
+     - 59.3 deg extracted at ff_hot; 55.8 deg at the crossing on the
+       schematic, 51.4 deg extracted (listed)
+   * - R33
+     - The SNDR row was judged with the choppers running and the density rows
+       with them straight, and no row held the chopped mode's offset.
+     - serious
+     - One conversion mode for every binding row: mod_dc25 runs chopped at
+       every corner, mod_dcm50 trimmed at tt, and chop_offset holds the
+       chopped offset to 1 mV.
+     - mod_dc25, mod_dcm50, chop_offset
+     - built
+   * - R34
+     - No bench could tell a working chopper from a dead one.
+     - serious
+     - chop_offset prints the suppression at codes 000000 and 111111 (own
+       row, at least 40 dB); the model scales its chopped offset and flicker
+       by it; the planted chopper fault wires the crossed legs straight.
+     - chop_offset; faults chopper_straight and chopper_straight_sndr
+     - built
+   * - R35
+     - A sixth transient, 64 chop_offset runs and long records in two modes
+       would take CI to 210 to 240 CPU-min.
+     - moderate
+     - Five transients; chop_offset from DC points and one short transient;
+       the long records in Verilator.
+     - CI wall and CPU time
+     - see the README (CPU time)
+   * - R36
+     - With CHOP running during the trim search every bit is decided the same
+       way.
+     - moderate
+     - CAL holds the choppers straight in the macro, and the logic holds CHOP
+       low during the search.
+     - sar_bench cases with CHOP running; trim_agree's own row
+       trim_agree_chop
+     - built
+   * - R37
+     - A decimator bench within +-50% of full scale never uses the word's top
+       bit.
+     - moderate
+     - All-ones, all-zeros and overload streams in the bench.
+     - decim_bench
+     - not built; listed
+

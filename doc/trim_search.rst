@@ -6,8 +6,17 @@ production. It is a successive approximation on the sign of the offset, with
 the modulator itself as the comparator: for each trial code the loop runs as
 an incremental converter with zero input, and the logic keeps the trial bit
 while the estimate says that the offset at that code is still positive. It
-is clocked on the rising edge of CLK and holds a few counters and registers
-(73 flip-flops after synthesis, which recodes the state one-hot).
+is clocked on the rising edge of CLK and holds a few counters and registers.
+
+It sits in the logic top ``modulator_logic`` (``rtl/modulator_logic.sv``)
+beside the chop divider (``rtl/chop_divider.sv``), which drives CHOP in the
+conversion mode. The divider is a 6-bit counter cleared asynchronously by the
+RSTI that the search drives, and CHOP is its top bit. Counting the first
+rising edge that samples RSTI low as edge 1, CHOP rises at edge 32 and
+toggles every 32 edges. The top holds CHOP low until done, because the
+search runs in the trimmed mode, so CHOP first rises 32 clocks after done
+does. Synthesis gives 79 flip-flops for the whole top, with the search's
+state recoded one-hot.
 
 Ports
 -----
@@ -37,6 +46,9 @@ Ports
    * - rsti
      - output
      - RSTI, high in reset and between trials
+   * - chop
+     - output
+     - CHOP, low until done, then toggled every 32 clocks (top only)
    * - done
      - output
      - high once the code is found, until the next reset
@@ -164,6 +176,9 @@ half step raises the offset by half a step), or have uneven steps between
    * - 1
      - CLK stopped for 50 us during the third trial, rst_n asserted while it
        is stopped, CLK restarted and rst_n released 8 clocks later
+   * - 2
+     - CHOP left toggling into the model through the whole search (+10.3 mV,
+       and trial code 010110 at -50 uV), which CAL must hold straight
 
 A monitor reads the pins alone. It checks that RSTI stays high for at least
 32 rising edges from the release of rst_n to the first trial, and for at
@@ -173,12 +188,14 @@ an eighth of a period of a rising edge; that each count window spans exactly
 that its own S2 + 2·S1 over that window agrees with the table's sign at the
 trial code; that the logic applies the trial codes and the result that its
 decisions imply; and that the outputs take their reset values at once when
-rst_n is asserted with CLK stopped. A case fails on any of these. The bench
+rst_n is asserted with CLK stopped. It also checks that CHOP stays low
+through the search and with CLK stopped in reset, and follows the divider's
+pattern for 130 clocks after done. A case fails on any of these. The bench
 prints a line for each case, then ``cases`` and ``failures``.
 
 ``tb/sar_reset.sv`` starts with the flip-flops unknown, asserts rst_n for 8
 clocks, releases it, runs a whole search on a fixed pseudo-random BS, then
-asserts rst_n again with CLK stopped and restarts. It samples the nine output
+asserts rst_n again with CLK stopped and restarts, on the logic top. It samples the ten output
 bits on every falling edge and 5 ns after every rising edge from the first
 assertion of rst_n, and prints ``unknown_outputs``, the number of output bits
 that were ever x or z. It fails outright if done is never reached.
@@ -186,7 +203,7 @@ that were ever x or z. It fails outright if done is never reached.
 Flow
 ----
 
-``tools/sar_flow.sh`` runs the stock OpenROAD flow on one core (platform
+``tools/sar_flow.sh`` runs the stock OpenROAD flow on the logic top on one core (platform
 ihp-sg13g2, ``flow/config.mk``) into ``build/flow``, or into the bench's own
 folder under signoff, then the flow's KLayout rule check on the final GDS, and
 times the routed design with the extracted parasitics once with the slow
@@ -206,7 +223,7 @@ Liberty and once with the fast one, each alone (``flow/sta.tcl``).
      - input delay 40 ns at most and 0 at least
    * - rst_n
      - false path, because it is asynchronous and synchronised
-   * - trim, cal, rsti, done
+   * - trim, cal, rsti, chop, done
      - output delay of half a period, so that they settle before CLK falls
        and p2 starts; 20 fF load
 
@@ -234,16 +251,17 @@ these 15 density markers.
    * - derate
      - 5%
    * - setup slack, slow and fast
-     - 193.485 and 194.418 ns
+     - 193.957 and 194.608 ns
    * - hold slack, slow and fast
-     - 0.533 and 0.105 ns
+     - 0.508 and 0.086 ns
    * - area after synthesis
-     - 10,236 um2
+     - 10,414 um2
    * - run time on one core
      - about 3 minutes of wall time and 3 CPU minutes
 
-The setup slack is set by the half-period output delay. The hold slack at
-the fast corner is that of a counter bit, against the 0.2 ns uncertainty and
+The setup slack is set by the half-period output delay (its worst path runs
+from done to chop). The hold slack at the fast corner is that of a search
+register, against the 0.2 ns uncertainty and
 the 5% derate. The flow's ``make lvs`` fails as installed and is not run.
 
 Planted fault
@@ -251,5 +269,6 @@ Planted fault
 
 ``tests/faults/trim_search_count.patch`` registers BS once more before the
 accumulators, so every count window slips one clock early. sar_bench then
-fails 6 of its 18 cases: the three with a trial offset 50 uV below zero, and
-three tables whose smallest trial offset is 75 to 200 uV.
+fails 7 of its 20 cases: the three with a trial offset 50 uV below zero, the
+same case with CHOP running, and three tables whose smallest trial offset is
+75 to 200 uV.

@@ -8,6 +8,24 @@ the reference (VREFP − VREFN = 0.6 V differential full scale) come from
 outside. The bitstream BS averages to the differential input, and in-band
 SNDR is taken over 20 kHz (OSR 64).
 
+The macro has two modes, set by the CHOP pin. In the conversion mode the
+logic beside the macro toggles CHOP on a rising CLK edge every 32 clocks, and
+choppers inside the first OTA swap its input pair, common-mode sinks and trim
+DAC at fs/64 = 40 kHz, a null of a sinc3 decimator. Their offset and flicker
+noise leave the band. With CHOP held low the macro is the trimmed modulator,
+whose offset the 6-bit trim code cancels; the trim search runs in that mode,
+and CAL holds the choppers straight whatever CHOP does. The trim code has no
+effect on the conversion mode's offset, which a bench of its own holds
+within 1 mV.
+
+| Mode | CHOP | Worst of five -6 dBFS tones, model (model_sine, 2^20 clocks, OTA1 extracted) |
+|---|---|---|
+| conversion | toggled every 32 clocks | 72.70 dB tt, 72.66 ss_cold, 72.61 ss_hot, 72.34 ff_hot |
+| trimmed | low | 72.43 dB tt, 72.48 ss_cold, 72.07 ss_hot, 71.94 ff_hot |
+
+These come from `make model-seeds` on this revision (first seed set); the
+specification's 72 dB row is judged in the conversion mode.
+
 The first integrator's OTA is pseudo-differential: its tail-less NMOS input
 pair drives the first-stage outputs directly, a half-size replica pair senses
 the input common-mode current, and PMOS sinks on that common-mode-only node
@@ -17,20 +35,23 @@ nulls its static error. A 6-bit current DAC trims the offset at
 the first-stage outputs. Its unit current is a gate-source voltage over rppd,
 which follows the input pair's transconductance, so the step holds over the
 corners; a copy from the common-mode node supplies the DAC's fixed share of
-the common-mode current. OTA1 is drawn by a klayout.db script and simulated from its extracted
-netlist; every other block is a hand-written schematic.
+the common-mode current. The input chopper sits between the summing nodes
+and the pair's gates, and the output chopper between the first-stage outputs
+(where the trim DAC joins) and the output stage's gates. OTA1 is drawn by a
+klayout.db script and simulated from its extracted netlist; every other block
+is a hand-written schematic.
 
 ```
-            CLK      RSTI  CAL            TRIM[5:0]
-             |         |    |                 |
-        +----v---------v----v---+             |
-        |      nonoverlap       |  p1 p2 p1e p2e, dac phases, reset, cal
+            CLK  RSTI  CAL  CHOP      TRIM[5:0]
+             |     |    |    |            |
+        +----v-----v----v----v--+         |
+        |      nonoverlap       |  p1 p2 p1e p2e, dac phases, reset, cal, chop phases
         +--+--------------+-----+
            |              |                   |
  VIP ---+--v--------------|---------+   +-----v----+
         | integrator1     |         |   | trimdac  |
  VIN ---+  Cs1 1 pF, Ci1 4 pF, Cg   +---+ into ota1|
-        |  ota1 (CMFF, Miller)      |   +----------+
+        |  ota1 (choppers, CMFF)    |   +----------+
         +------------+--------------+
                      | x1                     +---------+
         +------------v--------------+   x2    |compara- |
@@ -208,11 +229,13 @@ Planted faults, each a patch that signoff applies to a copy:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `tests/faults/ota1_tie_row.patch` | the input quad drawn without its tie row (47 um to the nearest tie) | DRC (LU.b), in signoff/ota1.toml |
+| `tests/faults/ota1_tie_row.patch` | the input quad drawn without its top tie row (about 31 um to the nearest tie) | DRC (LU.b), in signoff/ota1.toml |
 | `tests/faults/ota1_drain_swap.patch` | one input finger's drain strapped to XN | LVS, in signoff/ota1.toml |
-| `tests/faults/trimdac_bit4.patch` | the trim DAC's bit 4 built from the bit-3 cell (8 unit fingers) | trim_span_pos at tt and ff_hot, in signoff/modulator.toml |
-| `tests/faults/resonator_cap.patch` | the resonator capacitors drawn for 68 fF instead of 6.8 fF | model_sndr, in signoff/modulator.toml; it takes the model to 52.5 dB at tt and 52.7 dB at ss_cold on a patched copy, but signoff cannot judge it while model_sndr misses at ss_hot and ff_hot without it, so it is listed in `signoff/pending` |
-| `tests/faults/trim_search_count.patch` | BS registered once more in the trim search, so each count window starts one clock early | sar_failures (6 of 18 cases), in signoff/modulator.toml |
+| `tests/faults/trimdac_bit4.patch` | the trim DAC's bit 4 built from the bit-3 cell (8 unit fingers) | trim_span_pos, in signoff/modulator.toml |
+| `tests/faults/resonator_cap.patch` | the resonator capacitors drawn for 68 fF instead of 6.8 fF | model_sndr, in signoff/modulator.toml |
+| `tests/faults/chopper_straight.patch` | every crossed leg of both choppers wired straight, in schematic and drawing, so the choppers never swap | chop_suppression (fault chopper_straight) and model_sndr (fault chopper_straight_sndr), in signoff/modulator.toml |
+| `tests/faults/chopper_wrong_phase.patch` | one crossed PMOS of the output chopper on CSB instead of CXB, in schematic and drawing | chop_offset, in signoff/modulator.toml |
+| `tests/faults/trim_search_count.patch` | BS registered once more in the trim search, so each count window starts one clock early | sar_failures (7 of 20 cases), in signoff/modulator.toml |
 
 ## Model records and plots
 
@@ -332,8 +355,9 @@ with wcs also at 1.08 V and 105 C). The run took 38 minutes of wall time and
 | VIP, VIN | input | differential input, common mode VCM +-20 mV |
 | VREFP, VREFN, VCM | input | 0.9, 0.3 and 0.6 V from the bench |
 | T5 to T0 | input | trim code TRIM[5:0], reset code 100000 |
-| CAL | input | high during the trim search |
+| CAL | input | high during the trim search; holds the choppers straight |
 | RSTI | input | high resets both integrators |
+| CHOP | input | chop state, toggled every 32 clocks just after a rising CLK edge in the conversion mode, low in the trimmed mode |
 | BS | output | bitstream, 1 for a positive decision |
 
 ## Use
@@ -349,7 +373,7 @@ when one is missing.
 
 | Command | What it does |
 |---|---|
-| `make run` | the whole modulator at tt at +25% of full scale: trim code, ones density and power |
+| `make run` | the whole modulator at tt at +25% of full scale in the conversion mode: trim code, ones density, power and the model beside it |
 | `make test` | the project's own tests (the measurement scripts) |
 | `make layout` | draws OTA1 into `build/gds/ota1.gds` |
 | `make layout-rules` | LU.b and wide-metal spacing measured on the drawing, failing on a broken rule |
@@ -358,10 +382,12 @@ when one is missing.
 | `make comparator` | comparator decision delay at ss_cold |
 | `make crossings` | each block's shortest testbench at the corner crossings, then the whole modulator at ff, 1.08 V, 105 C |
 | `make sar` | the trim search testbench on the model (sar_bench) and its reset test (sar_reset) |
-| `make flow` | the stock OpenROAD flow on the trim search logic into `build/flow`, with its DRC and slack figures |
+| `make flow` | the stock OpenROAD flow on the whole logic (trim search and chop divider) into `build/flow`, with its DRC and slack figures |
+| `make model-seeds` | model_sine at the four corners, then its tones in both modes with a second seed set |
+| `make trimmed` | mod_dc25 in the trimmed mode at ss_cold, ss_hot and ff_hot, outside CI |
 | `make model-records` | model_sine at tt, then the model's SNDR against input and its overload recovery, into `doc/model_records.csv` |
 | `make plots` | the model's spectrum, OTA1's gain and phase and its offset against trim code, from fresh runs, into `doc/` |
-| `make model-verilator` | the model built by Verilator, compared bit for bit with Icarus |
+| `make model-verilator` | the model built by Verilator, compared bit for bit with Icarus in both modes (also run by `make test`) |
 
 `.ci/run` installs pytest and the klayout module, runs `make test`, draws OTA1
 and checks its layout rules, runs `signoff run` on both configurations in
@@ -400,7 +426,8 @@ is the one to compare it with (0.58 of the wall time, 0.68 of the CPU).
 | BS | 1 for a positive decision, valid from 40 ns after CLK rises until the next rising edge |
 | Ones-density error | `100 * ((2 * ones / 256 - 1) - Vin / 0.6 V)` in %FS, over 256 clocks after 32 settling clocks |
 | Trim code | reset code 100000; a higher code acts as a positive differential input, so the input offset falls as the code rises |
-| CAL | opens the resonator path and sinks half a trim step from the negative first-stage output, which raises the offset by half a step so that a search on the sign rounds |
+| CAL | opens the resonator path and sinks half a trim step from the negative first-stage output, which raises the offset by half a step so that a search on the sign rounds; holds the choppers straight |
+| CHOP | toggled by the logic every 32 clocks in the conversion mode, first 32 clocks after the release of RSTI straight; low in the trimmed mode |
 | DC trim rule | with CAL high, bits 5 to 0 in turn: set the bit, keep it while the offset at zero input is still positive |
 
 ## Tree
@@ -408,9 +435,9 @@ is the one to compare it with (0.58 of the wall time, 0.68 of the CPU).
 | Folder | Contents |
 |---|---|
 | `circuits/` | one hand-written subcircuit per leaf block, plus integrator1, integrator2 and modulator |
-| `rtl/` | the trim search logic |
+| `rtl/` | the logic: trim search, chop divider and the top that holds both |
 | `tb/` | the trim search testbench, its reset test, and the search on the model that trim_agree runs (Icarus) |
-| `flow/` | the OpenROAD flow configuration, constraints and timing script of the trim search logic |
+| `flow/` | the OpenROAD flow configuration, constraints and timing script of the logic |
 | `benches/` | plain ngspice decks named after the bench of each locked row, and the includes of the whole-modulator command benches |
 | `layout/` | the OTA1 layout script and its plot generator |
 | `tools/` | the whole-modulator driver, measurement scripts, the crossings script, and their tests |
