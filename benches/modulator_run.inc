@@ -60,6 +60,20 @@ rt0 t0pin t0 1k
 xdut vdd 0 clk vip vin vrefp vrefn vcm t5 t4 t3 t2 t1 t0 cal rsti chop bs modulator
 cbs bs 0 20f
 
+* pin and wiring capacitance of the logic's outputs at the macro. without it the
+* clock's 50 ohm and the 1 kohm pins met a few femtofarads of gates alone, and the
+* transient stopped on a time step too small just after a rising clock edge
+cclk clk 0 50f
+crsti rsti 0 50f
+ccal cal 0 50f
+cchop chop 0 50f
+ct5 t5 0 50f
+ct4 t4 0 50f
+ct3 t3 0 50f
+ct2 t2 0 50f
+ct1 t1 0 50f
+ct0 t0 0 50f
+
 .save v(clkpin) v(rstpin) v(bs) i(vdd)
 
 .tran 1n {tstop} 0 5n uic

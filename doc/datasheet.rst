@@ -536,10 +536,13 @@ Layout
    :width: 500
 
 
-OTA1 is drawn by ``layout/ota1.py`` with the kit's PCells, 179 um by 193 um,
-with common-centroid input pairs, substrate ties within 12.4 um of every N+
-area, and every port labelled on metal. It has no DRC error and matches its
-schematic (41 devices, 12 ports). The other blocks are not drawn yet.
+OTA1 is drawn by ``layout/ota1.py`` with the kit's PCells, 183.8 um by
+221.0 um, with common-centroid input pairs, substrate ties within 12.4 um of
+every N+ area, and every port labelled on metal. The input chopper's four
+switches sit in a row under the input quad, mirrored about its axis, and the
+output chopper's transmission gates stand in mirrored pairs beside the output
+devices. It has no DRC error and matches its schematic (53 devices, 16
+ports). The other blocks are not drawn yet.
 
 Unmet figures
 -------------
@@ -547,22 +550,24 @@ Unmet figures
 The following figures miss their limits and are listed in
 ``signoff/pending``.
 
-- In-band SNDR on the model is 71.8 dB at ss_hot and 71.7 dB at ff_hot, under
-  the 72 dB limit. It meets the limit at tt (72.1 dB) and ss_cold (72.8 dB).
-  OTA1's noise is above its budget, and it is largest at the hot corners.
+- OTA1's CMRR at 100 kHz is 39.6 dB in one of 16 mismatch samples at tt on
+  the extracted layout, under 40 dB; over 64 samples three fall below 40 dB
+  (38.3 dB worst). The input pair and the common-mode sinks set the spread
+  in about equal shares.
 - The lag at which the model's bitstream best matches the transistors' over
-  the first 64 clocks after RSTI is released is 0 at tt, ss_hot and ff_hot,
-  but undecided at ss_cold, where the transistors start a few millivolts
-  away from the model's reset state and the two bitstreams split at clock 10.
-  The reset integrators keep a residue of the last DAC charge, which the
-  model leaves out.
-  The ones densities agree within one count there.
-- The planted fault that draws the resonator capacitors ten times too large
-  takes the model to 52.5 dB at tt, but sign-off judges it by the whole SNDR
-  row, which already misses at two corners, so that fault stays open.
-- OTA1's flicker noise (2.5e-10 to 4.7e-10 V2 in band) and sampled white noise
-  (1.1e-10 to 1.5e-10 V2) exceed the project's own budgets of 0.7e-10 and
-  0.8e-10 V2.
-- OTA1's gain at +-0.41 V differential output falls to 57.1 dB at the corner
-  crossing ss, 1.08 V, 105 C with bcs passives, and to 59.2 dB at ff, 1.08 V,
+  the first 64 clocks after RSTI is released is not 0 at every corner. The
+  first counted bit is decided while the integrators are reset, on residues
+  of the last DAC charge that the model leaves out. The ones densities agree.
+- OTA1's flicker noise in the trimmed mode (2.5e-10 to 4.4e-10 V2 in band)
+  and its sampled white noise (1.1e-10 to 1.5e-10 V2) exceed the project's
+  own budgets of 0.7e-10 and 0.8e-10 V2. The conversion mode moves the
+  flicker out of the band.
+- OTA1's gain at +-0.41 V differential output falls to 57.7 dB at the corner
+  crossing ss, 1.08 V, 105 C with bcs passives, and to 59.5 dB at ff, 1.08 V,
   105 C, under 60 dB. It is met at the four sign-off corners.
+- OTA1's phase margin on the extracted layout is 51.4 deg at the crossing
+  ff, 1.32 V, 0 C, bcs, +20 mV input common mode (55.8 deg on the
+  schematic), under 55 deg. It is met at the four sign-off corners.
+- The trimmed mode's mod_dc25 at ss_hot, run once outside CI, stopped on a
+  time step too small, so it has no figure (README, Trimmed mode at the
+  other corners).

@@ -361,6 +361,19 @@ CMRR tail on the extracted OTA1
    on that model effect. The change was not kept; the row is listed, and the
    sinks need their fingers and the CMFB retuned together.
 
+Trimmed mode at ss_hot stops on a time step too small
+   The trimmed mode's mod_dc25 at ss_hot (make trimmed) stopped on a time step
+   too small at 69.9 us, trouble at node clk, on the rising clock edge of
+   counted clock 147; the conversion mode at the same corner ran through.
+   With the chop source's edges moved past the end of the run in the trimmed
+   mode (they only add breakpoints beside the clock edges there) it stopped
+   at 37.1 us, again at node clk on a rising edge, and with a 1e13 ohm shunt
+   on every node at 37.5 us (node rsti). With 30 fF on the clock pin, which
+   is otherwise driven through 50 ohm into a few femtofarads of gates, it ran
+   through (0.00 %FS, 282.11 uW, lag 0). The committed decks keep the clock
+   pin as it was, because CI's transients were run that way; the figure at
+   ss_hot in the trimmed mode is the one with the pin capacitance.
+
 Second OTA
 ----------
 

@@ -187,6 +187,29 @@ Open items, with their reasons, are in `signoff/pending`, which CI prints.
 The design failures met on the way are in `doc/design_notes.rst`, and the
 review of the plan is in `doc/design_review.rst`.
 
+## SNDR seed sets
+
+model_sine takes each of its five tones from a 2^20-clock record with its own
+seed (1 to 5), in the Verilator build of the model, and reports the worst
+tone. `make model-seeds` runs model_sine at the four corners and then the
+same tones again with seeds 6 to 10 from the parameters that run wrote
+(`tools/model_run.py retone`). Worst tone in dB, OTA1 extracted:
+
+| Revision, mode | Seeds | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| before the chopper (053d2a2 with this revision's spectrum and model scripts), trimmed | 1 to 5 | 72.32 | 72.68 | 72.09 | 72.06 |
+| before the chopper, trimmed | 6 to 10 | 72.47 | 72.48 | 71.97 | 72.14 |
+| this revision, conversion (row model_sndr) | 1 to 5 | 72.70 | 72.66 | 72.61 | 72.34 |
+| this revision, conversion | 6 to 10 | 72.71 | 72.77 | 72.66 | 72.47 |
+| this revision, trimmed (printed beside the row) | 1 to 5 | 72.43 | 72.48 | 72.07 | 71.94 |
+| this revision, trimmed | 6 to 10 | 72.41 | 72.59 | 72.12 | 71.88 |
+
+Before the chopper the trimmed modulator met 72 dB with one seed set and
+missed it with the other at ss_hot, so the row could not be held in that
+mode. In the conversion mode the worst corner, ff_hot, keeps 0.34 dB or more
+over the row with both seed sets. The trimmed mode reads 0.12 and 0.26 dB
+lower at ff_hot than before the chopper; the cause was not separated.
+
 ## First OTA layout
 
 ![OTA1 layout](doc/ota1_layout.png)
@@ -243,7 +266,10 @@ Planted faults, each a patch that signoff applies to a copy:
 the parameters that run wrote, its trim code, noise on and seed 1
 (`tools/model_records.py`). It writes `doc/model_records.csv` and
 `doc/sndr_amplitude.png`, and fails, naming the record, when a record cannot
-be made. From the last run of this revision:
+be made. The records and the two model plots below come from the revision
+before the chopper (f4213f0), in the trimmed mode on 2^16-clock records; the
+target now takes 2^20-clock records in Icarus and was not run again on this
+revision. From that run:
 
 | Record | Figure |
 |---|---|
@@ -298,14 +324,15 @@ matplotlib`), which `.ci/run` does not install, because CI draws no picture.
 
 ![OTA1 offset against trim code](doc/trim_offset.png)
 
-`make model-verilator` builds the model with `model/stream_tb.sv` in
-Verilator (`--binary --timing`) and runs it and Icarus on
-`tests/cases/model_nominal.txt` with noise on, a -6 dBFS tone at 5.12 kHz and
-2^16 counted clocks (`tools/model_verilator.py`). The target fails when the
-two bitstreams differ. They agree bit for bit, because the model's noise comes
-from its own xorshift streams. The source builds unchanged; only the ZERODLY
-warning is switched off, since the clock's half period is computed at run
-time. Verilator runs the record in 0.05 s against 2.2 s in Icarus.
+`make model-verilator` builds the model with `model/stream_tb.sv` and the
+chop divider in Verilator (`--binary --timing`) and runs it and Icarus on
+`tests/cases/model_nominal.txt` with noise on, a -6 dBFS tone and 2^14
+counted clocks, once with CHOP low and once with CHOP toggling
+(`tools/model_verilator.py`); `make test` runs the same check. It fails when
+the two bitstreams differ. They agree bit for bit, because the model's noise
+comes from its own xorshift streams. The source builds unchanged; only the
+ZERODLY warning is switched off, since the clock's half period is computed at
+run time. model_sine runs its 2^20-clock records in this build, 0.9 s each.
 
 ## Corner crossings
 
