@@ -12,6 +12,7 @@
 .csparam tstart_cs={tstart}
 .csparam trelax_cs={trel+100n}
 .csparam vdd_cs={vdd}
+.csparam chgtol_cs={chgtol_run}
 
 * supply, clock and reset: every pin ramps with the supply, reset is held for
 * 32 clocks and released just after a rising edge
@@ -80,17 +81,19 @@ ct0 t0 0 50f
 
 * the transient keeps the project's reltol of 1e-4. at 3e-4 it stops on a
 * time step too small at ff_hot, and at 5e-4 or 1e-3 sooner.
-* after rsti is released chgtol goes from 1e-14 to 5e-14, because most steps
-* fall on the clock edges, where the charges of the small switching devices
-* lie under chgtol. side by side at the four corners this took 24 to 31% less
-* cpu with the same bitstream. 1e-13 stopped on a time step too small at tt.
+* after rsti is released chgtol goes from 1e-14 to chgtol_run, 5e-14 on a first
+* run, because most steps fall on the clock edges, where the charges of the
+* small switching devices lie under chgtol. side by side at the four corners
+* this took 24 to 31% less cpu with the same bitstream. 1e-13 stopped on a time
+* step too small at tt, and with the choppers 5e-14 stops now and then just
+* after a clock edge, so the bench runs again at 1e-14 when it does.
 * the start-up keeps 1e-14, because a change there can shift the comparator's
 * alternation on the shorted x2 during reset, and with it every later bit.
 * option reaches a resumed analysis only when run started it from its card.
 .control
 stop when time > $&trelax_cs
 run
-option chgtol=5e-14
+option chgtol=$&chgtol_cs
 delete all
 resume
 meas tran idd_avg avg i(vdd) from=$&tstart_cs to=$&tstop_cs

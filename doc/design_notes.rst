@@ -374,6 +374,20 @@ Trimmed mode at ss_hot stops on a time step too small
    pin as it was, because CI's transients were run that way; the figure at
    ss_hot in the trimmed mode is the one with the pin capacitance.
 
+Time step stops with the choppers
+   With the choppers in place the whole-modulator transient stopped on a time
+   step too small now and then, a few ns after a rising clock edge, with
+   trouble reported at node clk or rsti: in one clean-clone CI run at tt
+   (105.5 us) and ss_cold (37.9 us) in the conversion mode, and in a second,
+   with 50 fF on every digital pin, at tt in both modes (109.4 us and
+   100.4 us), while the other corners ran through. Which run stops moves with
+   any change to the deck. The stops all fall after the release of RSTI,
+   where chgtol is raised to 5e-14 for speed, and 1e-13 had already stopped at
+   tt before the choppers. The bench now runs the whole transient again at
+   1e-14 when the first run stops on a time step too small, keeps the first
+   run's log, and prints transient_runs. The digital pins keep their 50 fF,
+   which stands for the wiring from the logic.
+
 Second OTA
 ----------
 

@@ -10,6 +10,9 @@ import density
 
 BENCHES = pathlib.Path(__file__).resolve().parents[1] / "benches"
 
+# charge tolerance after the release of RSTI, first and second run
+CHGTOL = (5e-14, 1e-14)
+
 # ngspice -b exits 0 after most failures inside .control, so its log is read too
 FAILURES = re.compile(r"^\s*error\b|\berror:|simulation\(s\) aborted|timestep too small", re.IGNORECASE | re.MULTILINE)
 
@@ -70,14 +73,25 @@ def transient(share, header, netlist, folder, chop=False):
     code = trim_code(trim)
     figures["trim_code"] = code
 
-    (folder / "bs.txt").unlink(missing_ok=True)
-    output = simulate(folder / "transient.sp", (
-        f"whole modulator at {share:+g} of full scale\n"
-        + includes
-        + f".param share={share:.6g} chop={int(chop)}\n"
-        f".param {code_params(code)}\n"
-        f".include {BENCHES / 'modulator_run.inc'}\n"
-        ".end\n"))
+    # the relaxed charge tolerance first; a stop on a time step too small runs the
+    # whole transient again at the start-up's tolerance, and the first log is kept
+    deck = folder / "transient.sp"
+    for attempt, chgtol in enumerate(CHGTOL, 1):
+        (folder / "bs.txt").unlink(missing_ok=True)
+        try:
+            output = simulate(deck, (
+                f"whole modulator at {share:+g} of full scale\n"
+                + includes
+                + f".param share={share:.6g} chop={int(chop)} chgtol_run={chgtol:g}\n"
+                f".param {code_params(code)}\n"
+                f".include {BENCHES / 'modulator_run.inc'}\n"
+                ".end\n"))
+            break
+        except RunError as error:
+            if attempt == len(CHGTOL) or "timestep too small" not in str(error).lower():
+                raise
+            deck.with_suffix(".log").rename(folder / f"transient_chgtol_{chgtol:g}.log")
+    figures["transient_runs"] = attempt
     figures["power_uw"] = figure(output, "power_uw")
 
     try:
