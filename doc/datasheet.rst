@@ -207,8 +207,10 @@ then toggle every 32 clocks.
 Electrical characteristics
 --------------------------
 
-Figures come from the CI run recorded in the README, with ``signoff run
-signoff/modulator.toml``. Minimum and maximum are taken over the four corners,
+Figures come from the CI runs recorded in the README, with ``signoff run
+signoff/modulator.toml``, in the conversion mode unless a row says trimmed.
+n/a marks a figure at tt of the whole-modulator runs that those runs did not
+give (README, Results). Minimum and maximum are taken over the four corners,
 and over the 16 fixed-seed mismatch samples where the row has them; typical
 is tt. Source names what was simulated: transistors means OTA1 from its
 extracted layout (capacitance only) with every other block as its
@@ -227,63 +229,63 @@ estimates from ``.noise``, because ngspice has no periodic noise analysis.
      - Limit
      - Bench
      - Source
-   * - In-band SNDR, -6 dBFS, worst of five tones
-     - 71.7
-     - 72.1
-     - 72.8
+   * - In-band SNDR, -6 dBFS, worst of five tones, conversion mode
+     - 72.34
+     - 72.70
+     - 72.70
      - >= 72 dB
      - model_sine
      - model
-   * - Ones-density error, +25% of full scale, trimmed
-     - -0.78
+   * - In-band SNDR, -6 dBFS, worst of five tones, trimmed mode
+     - 71.94
+     - 72.43
+     - 72.48
+     - reported, dB
+     - model_sine
+     - model
+   * - Ones-density error, +25% of full scale, conversion mode
      - 0.00
+     - n/a
      - 0.00
      - +-2 %FS
      - mod_dc25
      - transistors
-   * - Ones-density error, -50% of full scale, tt
-     -
-     - 0.00
-     -
+   * - Ones-density error, -50% of full scale, trimmed mode, tt
+     - -
+     - n/a
+     - -
      - +-2 %FS
      - mod_dcm50
      - transistors
    * - Model minus transistor ones density, +25%
      - 0.00
+     - n/a
      - 0.00
-     - +0.78
      - +-1.5 %FS
-     - model_agree
+     - mod_dc25
      - model and transistors
-   * - Peak in-band SNDR, 5.12 kHz tone, tt (at -5 dBFS)
-     -
-     - 72.9
-     -
-     - dB
-     - make model-records
-     - model
-   * - Dynamic range, tt
-     -
-     - 80.9
-     -
-     - dB
-     - make model-records
-     - model
-   * - Recovery after 256 clocks at 1.3 times full scale, tt
-     -
-     - 29 to 30
-     -
-     - clocks
-     - make model-records
-     - model
    * - Supply power while converting
-     - 241
-     - 305
-     - 426
+     - 241.5
+     - n/a
+     - 426.8
      - <= 500 uW at tt
      - mod_dc25
      - transistors
-   * - Trim search code less DC rule code, 16 samples
+   * - Offset in the conversion mode, untrimmed
+     - -0.052
+     - 
+     - 0.084
+     - +-1 mV
+     - chop_offset
+     - transistors
+   * - Suppression of the straight offset by the choppers
+     - 50.8
+     - 
+     - 97.6
+     - >= 40 dB
+     - chop_offset
+     - transistors
+   * - Trim search code less DC rule code, 16 samples, CHOP low or toggling
      - 0
      - 0
      - 0
@@ -291,30 +293,30 @@ estimates from ``.noise``, because ngspice has no periodic noise analysis.
      - trim_agree
      - model and transistors
    * - Trim search duration
-     -
+     - 
      - 24,640
-     -
+     - 
      - clocks
      - sar_bench
      - logic on the model
-   * - Input offset after trim
-     - -0.42
-     -
-     - 0.51
+   * - Input offset after trim, trimmed mode
+     - -0.44
+     - 
+     - 0.52
      - +-1 mV
      - ota1_trim
      - transistors
-   * - Input offset at the reset code
-     - -1.75
-     -
-     - 1.25
+   * - Input offset at the reset code, trimmed mode
+     - -1.63
+     - 
+     - 1.63
      - reported, mV
      - ota1_trim
      - transistors
    * - Drift of the trimmed offset, 0 to 105 C
-     - -0.68
-     -
-     - 2.19
+     - -1.36
+     - 
+     - 1.69
      - reported, uV/C
      - ota1_drift
      - transistors
@@ -327,48 +329,48 @@ estimates from ``.noise``, because ngspice has no periodic noise analysis.
      - transistors
    * - Trim span below and above the reset code
      - 25.9
-     -
+     - 
      - 30.2
      - >= 20 mV
      - trim_range
      - transistors
    * - OTA1 DC gain
-     - 64.9
+     - 65.0
      - 68.6
      - 68.6
      - >= 60 dB
      - ota1_ac
      - extracted OTA1
    * - OTA1 unity-gain frequency into its load
-     - 17.4
-     - 24.5
+     - 17.0
+     - 24.4
      - 24.6
      - >= 15 MHz
      - ota1_ac
      - extracted OTA1
-   * - OTA1 phase margin into its load
-     - 60.4
-     - 68.2
-     - 75.3
+   * - OTA1 phase margin into its load, chopper straight and swapped
+     - 59.3
+     - 65.7
+     - 71.2
      - >= 55 deg
      - ota1_ac
      - extracted OTA1
-   * - OTA1 CMRR at 100 kHz, worst sample, tt
-     - 40.7
-     -
-     -
-     - >= 40 dB
+   * - OTA1 CMRR at 100 kHz, worst of 16 samples, tt
+     - 39.6
+     - 
+     - 
+     - >= 40 dB (missed)
      - ota1_cmrr
      - extracted OTA1
-   * - OTA1 flicker noise, 20 Hz to 20 kHz
-     - 2.47e-10
+   * - OTA1 flicker noise, 20 Hz to 20 kHz, trimmed mode
+     - 2.48e-10
      - 2.77e-10
      - 4.68e-10
      - <= 0.7e-10 V2
      - ota1_noise
      - extracted OTA1
    * - OTA1 sampled white noise in band
-     - 1.12e-10
+     - 1.13e-10
      - 1.19e-10
      - 1.48e-10
      - <= 0.8e-10 V2
@@ -395,6 +397,13 @@ estimates from ``.noise``, because ngspice has no periodic noise analysis.
      - 2 to 8 ns
      - nonoverlap
      - schematic
+   * - Chop phases both off at a change
+     - 2.02
+     - 2.06
+     - 3.32
+     - >= 1 ns
+     - nonoverlap
+     - schematic
    * - Bias settling after a 10 ns supply ramp
      - 0.76
      - 0.77
@@ -402,18 +411,41 @@ estimates from ``.noise``, because ngspice has no periodic noise analysis.
      - <= 5 us
      - bias_startup
      - schematic
+   * - Peak in-band SNDR, 5.12 kHz tone, tt, trimmed (at -5 dBFS, revision before the chopper)
+     - 
+     - 72.9
+     - 
+     - dB
+     - make model-records
+     - model
+   * - Dynamic range, tt, trimmed (revision before the chopper)
+     - 
+     - 80.9
+     - 
+     - dB
+     - make model-records
+     - model
+   * - Recovery after 256 clocks at 1.3 times full scale, tt, trimmed (revision before the chopper)
+     - 
+     - 29 to 30
+     - 
+     - clocks
+     - make model-records
+     - model
 
 Typical performance curves
 --------------------------
 
 The model's output spectrum at tt, with a 5.12 kHz tone at -6 dBFS, 2^16
-clocks and a Blackman-Harris window (model_sine's record, ``make plots``):
+clocks and a Blackman-Harris window (model_sine's record of the revision
+before the chopper, trimmed mode, ``make plots``):
 
 .. image:: model_spectrum.png
    :width: 600
 
-In-band SNDR against input amplitude at tt on the model, one 2^16-clock record
-for each input with every noise source on (``make model-records``). The
+In-band SNDR against input amplitude at tt on the model, trimmed mode, one
+2^16-clock record for each input with every noise source on (``make
+model-records`` on the revision before the chopper). The
 peak is 72.9 dB at -5 dBFS, and the dynamic range 80.9 dB. After 256 clocks at
 1.3 times full scale the integrators return within their normal swing 29 to
 30 clocks after the input does.
@@ -524,10 +556,11 @@ Tester sequence
      -
 
 The logic's ports, registers, constraints and flow results are in the trim
-search logic document. Routed with the stock OpenROAD flow for ihp-sg13g2 at
-2.56 MHz with a 5% derate, it has no DRC violation apart from the die-level
-density rules, and setup and hold slack of 193.5 and 0.53 ns at the slow
-corner and 194.4 and 0.11 ns at the fast corner.
+search logic document. The logic top with the search and the chop divider,
+routed with the stock OpenROAD flow for ihp-sg13g2 at 2.56 MHz with a 5%
+derate, has no DRC violation apart from the die-level density rules, and
+setup and hold slack of 194.0 and 0.51 ns at the slow corner and 194.6 and
+0.09 ns at the fast corner.
 
 Layout
 ------

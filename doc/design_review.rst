@@ -88,7 +88,7 @@ yet, and the item is listed in ``signoff/pending``.
      - moderate
      - Both runs hold RSTI through start-up and release it on the same clock,
        and the model runs without noise.
-     - model_agree
+     - mod_dc25 (its model_diff_pct)
      - met: the model starts from the transistor run's release with its
        noise off, and the ones densities agree within one count at every
        corner
@@ -98,11 +98,12 @@ yet, and the item is listed in ``signoff/pending``.
      - serious
      - The count starts on a stated clock after RSTI is released; the model
        copies the circuit's timing; the agreement bench reports the lag.
-     - model_agree lag; sar_bench count window
+     - mod_dc25 lag; sar_bench count window
      - open: the logic counts from the stated clock and sar_bench checks every
-       window; model_agree finds the best match at lag 0 at tt, ss_hot and
-       ff_hot (own row model_lag), but at ss_cold the bitstreams split at
-       clock 10 and no lag is decided (listed)
+       window; in the conversion mode mod_dc25 finds the best match at lag 0
+       at ss_hot, but at 3 clocks at ss_cold and 2 at ff_hot, because the
+       first bit is decided on the reset's residue (own row model_lag,
+       listed)
    * - R9
      - With trim and pair currents both from the constant-gm bias, the step
        falls below the span needed at ss_cold and grows 1.5 times at ff_hot.

@@ -69,68 +69,92 @@ search as a tester sequence, and the figures that are not met.
 
 ## Results
 
-Figures come from the last `.ci/run` of this revision on a clean clone
-(`signoff run signoff/modulator.toml`), unless a row says otherwise. OTA1 is
+Figures come from clean-clone `.ci/run` runs of revision 05b7647 and of this
+revision (`signoff run signoff/modulator.toml`), which simulate the same
+decks but for the whole-modulator transient's second run, unless a row says
+otherwise. OTA1 is
 drawn, so every bench that holds it (ota1_ac, ota1_cmfb, ota1_cmrr,
-ota1_noise, trim_range, ota1_trim, ota1_drift and the whole-modulator runs)
-simulates its extracted netlist (capacitance only); every other block is the
-transistor schematic. The model rows come from the real-number model
-(`model/modulator.sv`), whose parameters come from block runs at the same
-corner.
+ota1_noise, trim_range, ota1_trim, ota1_drift, chop_offset and the
+whole-modulator runs) simulates its extracted netlist (capacitance only);
+every other block is the transistor schematic. The model rows come from the
+real-number model (`model/modulator.sv`), whose parameters come from block
+runs at the same corner.
 
-Whole modulator, trimmed by the DC rule (code 100000 found at every corner),
-256 clocks after 32 settling clocks:
-
-| Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| Ones-density error at +25% of full scale (mod_dc25) | within +-2 %FS | 0.00 | -0.78 | 0.00 | 0.00 |
-| Ones-density error at -50% of full scale (mod_dcm50) | within +-2 %FS | 0.00 | | | |
-| Supply power while converting (mod_dc25) | at most 500 uW at tt | 305 | 241 | 282 | 426 |
-
-One count in 256 is 0.78 %FS. In one extra run at ss_cold of an earlier
-revision, x1 reached -0.325 to +0.393 V differential (0.411 to 0.809 V per
-side) over the counted clocks, 96% of the +-0.41 V at which ota1_gain_swing
-is taken.
-
-First OTA, extracted (rows with samples give the range over 16 fixed-seed
-mismatch samples, or the worst sample):
+Whole modulator in the conversion mode (mod_dc25) and in the trimmed mode
+(mod_dcm50), trim code found by the DC rule (100000 at every corner), 256
+clocks after 32 settling clocks. mod_dc25 then runs the model from the same
+release of RSTI with its noise off:
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| DC gain (ota1_ac) | at least 60 dB | 68.6 | 67.1 | 64.9 | 67.6 |
-| Gain at +-0.41 V differential output (ota1_ac) | at least 60 dB | 67.6 | 64.8 | 60.4 | 65.7 |
-| Unity-gain frequency into its load (ota1_ac) | at least 15 MHz | 24.5 | 22.6 | 17.4 | 24.6 |
-| Phase margin (ota1_ac) | at least 55 deg | 68.2 | 75.3 | 73.5 | 60.4 |
-| Output common mode less VCM, 16 samples (ota1_ac) | within +-30 mV | -1.0 to 9.5 | -1.0 to 9.6 | -0.7 to 10.2 | -0.8 to 9.6 |
-| CMFB loop phase margin, worse phase (ota1_cmfb) | at least 45 deg | 77.5 | 90.3 | 84.0 | 58.7 |
-| Common-mode return through Ci1 in p1 (ota1_cmfb) | at most 0.5, latches at 1 | 0.003 | 0.007 | -0.003 | -0.005 |
-| CMRR at 100 kHz, worst sample (ota1_cmrr) | at least 40 dB | 40.7 | | | |
+| Ones-density error at +25% of full scale (mod_dc25) | within +-2 %FS | n/a | 0.00 | 0.00 | 0.00 |
+| Ones-density error at -50% of full scale, trimmed (mod_dcm50) | within +-2 %FS | n/a | | | |
+| Supply power while converting (mod_dc25) | at most 500 uW at tt | n/a | 241.5 | 282.1 | 426.8 |
+| Model minus transistor ones density (mod_dc25) | within +-1.5 %FS | n/a | 0.00 | 0.00 | 0.00 |
+| Lag of the best match over the first 64 clocks (mod_dc25) | 0 | n/a | 3 | 0 | 2 |
+| Clocks from the release until the first differing bit (mod_dc25) | | n/a | 0 | 23 | 0 |
+| Transient runs, a second at chgtol 1e-14 after a stop (mod_dc25) | | n/a | 1 | 1 | 1 |
+
+One count in 256 is 0.78 %FS. The ss_cold, ss_hot and ff_hot columns come
+from the CI run of revision 05b7647, whose first run of each transient is the
+same deck as this revision's; at tt that run stopped on a time step too small
+in both modes, and this revision runs such a transient again at chgtol 1e-14,
+so the tt figures (n/a above) are printed by the CI run of this revision and
+were not at hand when this was written. The lag row is missed and listed: the first
+counted bit is decided while both integrators are shorted, on a residue of
+the last DAC charge that the model leaves out (design notes, Early split of
+the bitstreams at ss_cold), and the ones densities still agree.
+
+First OTA, extracted, with its choppers (rows with samples give the range
+over 16 fixed-seed mismatch samples, or the worst sample). ota1_ac takes
+each figure as the worse of the chopper straight and swapped:
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| DC gain (ota1_ac) | at least 60 dB | 68.6 | 67.1 | 65.0 | 67.5 |
+| Gain at +-0.41 V differential output (ota1_ac) | at least 60 dB | 67.6 | 64.9 | 60.8 | 65.7 |
+| Unity-gain frequency into its load (ota1_ac) | at least 15 MHz | 24.4 | 22.1 | 17.0 | 24.6 |
+| Phase margin (ota1_ac) | at least 55 deg | 65.7 | 71.2 | 70.9 | 59.3 |
+| Phase margin, 16 samples (ota1_ac) | | 64.7 to 66.4 | 69.8 to 72.2 | 70.1 to 71.5 | 58.5 to 59.8 |
+| Output common mode less VCM, 16 samples (ota1_ac) | within +-30 mV | -0.6 to 7.9 | -0.6 to 7.9 | 0.4 to 8.3 | 0.0 to 8.0 |
+| CMFB loop phase margin, worse phase (ota1_cmfb) | at least 45 deg | 109.8 | 113.9 | 113.7 | 87.5 |
+| Common-mode return through Ci1 in p1 (ota1_cmfb) | at most 0.5, latches at 1 | 0.005 | 0.008 | 0.001 | -0.001 |
+| CMRR at 100 kHz, worst sample (ota1_cmrr) | at least 40 dB | 39.6 (missed) | | | |
 | Trim span below and above the reset code (trim_range) | at least 20 mV | 26.8, 25.9 | 28.3, 27.4 | 30.2, 29.2 | 27.1, 26.3 |
 | Trim step (trim_range) | at most 1.1 mV | 0.84 | 0.88 | 0.94 | 0.85 |
-| Offset after trim (ota1_trim) | within +-1 mV | -0.36 to 0.36 | -0.33 to 0.36 | -0.33 to 0.51 | -0.42 to 0.42 |
-| Offset after trim, input common mode +-20 mV (ota1_trim) | | -0.42 to 0.41 | -0.39 to 0.54 | -0.34 to 0.54 | -0.45 to 0.47 |
-| Offset before trim (ota1_trim) | reported | -1.58 to 1.07 | -1.52 to 1.05 | -1.70 to 1.19 | -1.75 to 1.25 |
-| Drift of the trimmed offset, 0 to 105 C (ota1_drift) | reported | -0.68 to 2.19 uV/C | | | |
-| Flicker noise, 20 Hz to 20 kHz (ota1_noise) | at most 0.7e-10 V2 | 2.77e-10 | 2.47e-10 | 4.68e-10 | 4.40e-10 |
-| Sampled white noise in band (ota1_noise) | at most 0.8e-10 V2 | 1.19e-10 | 1.12e-10 | 1.39e-10 | 1.48e-10 |
-| White density (ota1_noise) | | 17.3 nV/rtHz | 17.3 | 22.0 | 19.6 |
+| Offset after trim (ota1_trim) | within +-1 mV | -0.41 to 0.43 | -0.33 to 0.50 | -0.44 to 0.52 | -0.41 to 0.41 |
+| Offset after trim, input common mode +-20 mV (ota1_trim) | | -0.48 to 0.55 | -0.54 to 0.74 | -0.50 to 0.60 | -0.47 to 0.46 |
+| Offset before trim (ota1_trim) | reported | -1.54 to 1.54 | -1.56 to 1.52 | -1.57 to 1.63 | -1.63 to 1.62 |
+| Drift of the trimmed offset, 0 to 105 C (ota1_drift) | reported | -1.36 to 1.69 uV/C | | | |
+| Chopped-mode offset (chop_offset) | within +-1 mV | -0.044 to 0.068 | -0.048 to 0.069 | -0.052 to 0.083 | -0.049 to 0.084 |
+| Suppression of the offset at codes 000000 and 111111, worst (chop_offset) | at least 40 dB | 52.3 | 52.3 | 51.4 | 50.8 |
+| Charge of one swap into Ci1 (chop_offset) | | -4.1 to 4.4 fC | -5.1 to 5.3 | -5.3 to 5.5 | -3.6 to 4.0 |
+| Gate capacitance inside the input chopper (ota1_noise) | | 0.755 pF | 0.723 | 0.752 | 0.806 |
+| Feedback factor in p1, Ci1/(Ci1 + Cgate) (ota1_noise) | | 0.841 | 0.859 | 0.854 | 0.817 |
+| Input and output chopper resistance (ota1_noise) | | 127, 3325 ohm | 330, 4954 | 288, 4890 | 95, 1986 |
+| Flicker noise, 20 Hz to 20 kHz, trimmed mode (ota1_noise) | at most 0.7e-10 V2 | 2.77e-10 | 2.48e-10 | 4.68e-10 | 4.40e-10 |
+| Sampled white noise in band (ota1_noise) | at most 0.8e-10 V2 | 1.19e-10 | 1.13e-10 | 1.41e-10 | 1.48e-10 |
+| White density (ota1_noise) | | 17.4 nV/rtHz | 17.6 | 22.3 | 19.7 |
 
-The CMRR's worst sample sits 0.7 dB above its row. It was 45.0 dB with the
-first trim DAC and CMFB; the added devices change the mismatch draws as well
-as the circuit, so the two figures are not one sample apart.
+The CMRR row is missed in one of 16 samples and listed. Run once over 64
+samples at tt (`signoff sim signoff/modulator.toml ota1_cmrr --corner tt
+--samples 64`, extracted), its worst sample is 38.3 dB and three fall below
+40 dB; on the schematic the worst of 16 is 42.5 dB and of 64 40.3 dB. The
+extracted netlist lists its devices in another order, so its samples are
+another draw of the same spread. The input pair and the common-mode sinks set
+it in about equal shares, and one attempt on the sinks is recorded in the
+design notes (CMRR tail on the extracted OTA1).
 
 The noise figures are estimates from `.noise`, because ngspice has no periodic
 noise analysis: the density is fitted as white plus 1/f between 200 kHz and
 2 MHz, the flicker figure is the in-band integral less the white part, and the
 sampled figure is the white density times (pi/2) beta fu / 64, with beta from
 Ci1, Cs1 and the input capacitance simulated at that corner
-(`tools/noise_figures.py`). The two noise rows are missed and listed in
-`signoff/pending`. Four attempts to quiet the common-mode sinks, five on the
-trim step and four on the output common mode are recorded in
-`doc/design_notes.rst`.
+(`tools/noise_figures.py`). They are taken with the chopper straight. The two
+noise rows are missed and listed in `signoff/pending`; the conversion mode
+moves the flicker out of the band.
 
-Second OTA, bias and clocking (schematic, from the last CI run; these blocks
-have not changed since OTA1 was drawn):
+Second OTA, bias and clocking (schematic):
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -140,48 +164,61 @@ have not changed since OTA1 was drawn):
 | Bias settling after a 10 ns ramp (bias_startup) | at most 5 us | 0.77 | 1.05 | 1.02 | 0.76 |
 | Bias settling after a 100 us ramp (bias_startup) | at most 5 us | 0 | 0 | 0 | 0 |
 | Non-overlap gaps (nonoverlap) | 2 to 8 ns | 3.62 | 4.61 | 5.84 | 3.66 |
-| Early phase lead (nonoverlap) | at least 1 ns | 1.73 | 2.18 | 2.82 | 1.78 |
+| Early phase lead (nonoverlap) | at least 1 ns | 1.73 | 2.18 | 2.83 | 1.78 |
 | p2 window (nonoverlap) | at least 180 ns | 191.7 | 190.7 | 189.5 | 191.7 |
+| Chop phases both off at a change (nonoverlap) | at least 1 ns | 2.06 | 2.67 | 3.32 | 2.02 |
+| First chop phase change after p2 falls (nonoverlap) | at least 1 ns | 3.84 | 4.98 | 6.18 | 3.79 |
+| Last chop phase change ahead of p1e falling (nonoverlap) | at least 20 ns | 187.6 | 185.4 | 182.8 | 187.6 |
+| Chop phase edge into 150 fF (nonoverlap) | at most 3 ns | 0.57 | 0.79 | 0.83 | 0.47 |
+| Chop phases held straight while CAL is high (nonoverlap) | at least 90% of VDD | 100 | 100 | 100 | 100 |
 | BS valid after CLK rises, 10 uV input (comparator) | at most 40 ns | 7.3 | 10.6 | 11.8 | 6.8 |
-| Comparator decision delay, 1 mV input (comparator, an earlier run of `make comparator`, not from CI) | | 7.1 ns | 9.8 ns | 11.4 ns | 6.7 ns |
 
 Behavioural model and trim search:
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| In-band SNDR, -6 dBFS, worst of five tones (model_sine, model) | at least 72 dB | 72.1 | 72.8 | 71.8 | 71.7 |
-| Model minus transistor ones density at +25% of full scale (model_agree) | within +-1.5 %FS | 0.00 | +0.78 | 0.00 | 0.00 |
-| Lag of the best match over the first 64 clocks (model_agree) | 0 | 0 | none (listed) | 0 | 0 |
-| Clocks from the release until the first differing bit (model_agree) | | 79 | 10 | 23 | 149 |
+| In-band SNDR, -6 dBFS, worst of five tones, conversion mode (model_sine, model) | at least 72 dB | 72.70 | 72.66 | 72.61 | 72.34 |
+| The same in the trimmed mode, printed beside it (model_sine, model) | | 72.43 | 72.48 | 72.07 | 71.94 |
 | Search code less DC rule code, 16 samples (trim_agree) | 0 | 0 | 0 | 0 | 0 |
-| Search codes that differ with noise and OTA2 offset on, of 16 (trim_agree) | reported | 0 | 0 | 1 | 1 |
+| The same with CHOP left toggling through the search (trim_agree) | 0 | 0 | 0 | 0 | 0 |
+| Search codes that differ with noise and OTA2 offset on, of 16 (trim_agree) | reported | 0 | 1 | 1 | 0 |
 
-model_sine runs the model with kT/C noise at the corner's temperature, OTA1's
-white noise once per clock and its flicker noise from first-order sections
-fitted to the `.noise` spectrum, each from a fixed seed, at the trim code that
-the DC rule finds. It misses 72 dB at ss_hot and ff_hot, where OTA1's noise
-is furthest over its budgets, and the row is listed in `signoff/pending`.
-model_agree runs the whole-modulator transient as mod_dc25 does and then the
-model from the same release of RSTI, with the same code and its noise off.
-At ss_cold the transistors start 2.4 mV (x1) and 5.4 mV (x2) away from the
-model's reset state, the residue that the last p2 in reset leaves in the
-integrators, the bitstreams split at clock 10, and lags -3 and +3 tie over
-the first 64 clocks, so no lag is decided there. Three changes to the reset
-were tried and none was kept, and that row is listed (design notes, Early
-split of the bitstreams at ss_cold).
-trim_agree runs the DC rule on each mismatch sample and then
-`rtl/trim_search.sv` against the model with that sample's offsets.
+model_sine runs the model on 2^20-clock records, one a tone, with kT/C noise
+at the corner's temperature, OTA1's white noise once per clock and its
+flicker noise from first-order sections fitted to the `.noise` spectrum, each
+from a fixed seed, at the trim code that the DC rule finds. In the conversion
+mode the flicker and the offset change sign while the choppers are swapped,
+scaled by the suppression that chop_offset measures without mismatch, and
+each swap adds the gate noise held in p1 and the switches' kT/C, from the
+gate capacitance and feedback factor of ota1_noise. trim_agree runs the DC
+rule on each mismatch sample and then the logic top against the model with
+that sample's offsets.
 
-The trim search logic, from one run (no corner bears on it):
+The logic, from one run (no corner bears on it):
 
 | Figure | Limit | Result |
 |---|---|---|
-| Testbench cases and failures (sar_bench) | at least 10, no failure | 18, 0 |
+| Testbench cases and failures (sar_bench) | at least 10, no failure | 20, 0 |
 | Unknown outputs after reset (sar_reset) | 0 | 0 |
 | Routed DRC violations, density rules apart (sar_flow) | 0 | 0 (15 density markers) |
 | On-chip variation derate (sar_flow) | at least 5% | 5% |
-| Setup and hold slack, slow Liberty (sar_flow) | at least 0 | 193.5 ns, 0.533 ns |
-| Setup and hold slack, fast Liberty (sar_flow) | at least 0 | 194.4 ns, 0.105 ns |
+| Setup and hold slack, slow Liberty (sar_flow) | at least 0 | 194.0 ns, 0.508 ns |
+| Setup and hold slack, fast Liberty (sar_flow) | at least 0 | 194.6 ns, 0.086 ns |
+
+The trimmed mode's mod_dc25 at the other corners runs outside CI with
+`make trimmed`. It was run on this session's benches before their last two
+changes (the 50 fF on the digital pins and the second run at chgtol 1e-14),
+and once more with the pins loaded but without the second run:
+
+| Run (`make trimmed`, OTA1 extracted) | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|
+| pins unloaded, chgtol 5e-14 (2faec9a to 5d9d945) | 0.00 %FS, 241.5 uW | stopped at 69.9 us, time step too small | -0.78 %FS, 426.8 uW |
+| the same with 30 fF on the clock pin alone | | 0.00 %FS, 282.1 uW | |
+| every digital pin at 50 fF, chgtol 5e-14 (05b7647) | stopped at 50.0 us | not finished | stopped at 33.4 us |
+
+The target has not been run with the second run at 1e-14 that the bench now
+makes after such a stop, so the trimmed mode's figures at these three corners
+on the present benches are not recorded.
 
 Open items, with their reasons, are in `signoff/pending`, which CI prints.
 The design failures met on the way are in `doc/design_notes.rst`, and the
@@ -216,23 +253,33 @@ lower at ff_hot than before the chopper; the cause was not separated.
 
 `layout/ota1.py` draws OTA1 with the kit's PCells (`make layout`, into
 `build/gds/ota1.gds`); `make layout-plot` redraws the picture above. The cell
-is 179 um by 193 um. The input pair and the half-size replica pair are placed
-as a common-centroid quad of single fingers with a shorted dummy at each end,
-the sinks and the replica diode share one row with dummies, and the output
-stage and its cascodes are mirrored pairs. The CMFB integral path sits in the
-left column beside the CMFB mirrors. Each NMOS row has a row of substrate
-ties below it. The Miller, zero, CMFB lead and integrating capacitors and the
-zero resistors run across the top, and the four CMFB sense resistors are
-eight straight 125 um rppd segments each, down the right side beside their
-two 500 um taps. Nets leave the rows on Metal2 to vertical Metal3 trunks in a
-central channel, and every port is labelled in the top cell.
+is 183.8 um by 221.0 um. The input pair and the half-size replica pair are
+placed as a common-centroid quad of single fingers with a shorted dummy at
+each end. The input chopper's four switches sit in their own row under the
+quad, in the order dummy, xcip, xcxn, xcxp, xcin, dummy, mirrored about the
+quad's axis with the straight switches outside and the crossed ones inside,
+each centred between two of the quad's gate connections, and with equal
+lengths of gate and input track on both sides (29.2 and 28.9 fF extracted on
+the two gate nets). The output chopper's PMOS stand between the output
+devices and its NMOS in the row above, in mirrored pairs. The sinks and the
+replica diode share one row with dummies, and the output stage and its
+cascodes are mirrored pairs. The CMFB integral path sits in the left column
+beside the CMFB mirrors. Each NMOS row has a row of substrate ties below or
+above it. The Miller, zero, CMFB lead and integrating capacitors and the zero
+resistors run across the top, and the four CMFB sense resistors are eight
+straight 125 um rppd segments each, down the right side beside their two
+500 um taps. Nets leave the rows on Metal2 to vertical Metal3 trunks in a
+central channel, and every port and the pair's two gate nets are labelled in
+the top cell.
 
 `signoff run signoff/ota1.toml` signs OTA1 off alone: zero errors in the
-kit's DRC deck, an LVS match (41 devices, 12 ports), 1117 fF of extracted
+kit's DRC deck, an LVS match (53 devices, 16 ports), 1232 fF of extracted
 wiring capacitance, and the phase margin into its integrating load on the
-extracted netlist (68.2, 75.3, 73.5 and 60.4 degrees at tt, ss_cold, ss_hot
-and ff_hot). `make layout-rules` measures two of the kit's rules on the
-drawing with `tools/rule_figures.py`:
+extracted netlist (65.7, 71.2, 70.9 and 59.3 degrees at tt, ss_cold, ss_hot
+and ff_hot, the worse of the chopper straight and swapped), with both layout
+faults caught (a run of this revision while it was built,
+`signoff run signoff/ota1.toml -j 2`, and the CI run). `make layout-rules`
+measures two of the kit's rules on the drawing with `tools/rule_figures.py`:
 
 | Figure | Rule | Drawn OTA1 |
 |---|---|---|
@@ -341,8 +388,12 @@ run time. model_sine runs its 2^20-clock records in this build, 0.9 s each.
 crossings that the ranges allow, and OTA1's testbenches with its input common
 mode at VCMI1 +-20 mV. The other blocks and the whole modulator come from one
 run on the schematic of the revision that drew OTA1, with the first trim DAC
-and the first CMFB. OTA1's testbenches were run again on the schematic of
-this revision (`tools/crossings.sh trim_range ota1_trim ota1_ac ota1_cmfb`).
+and the first CMFB. OTA1's testbenches were run again on the schematic with
+the choppers (`tools/crossings.sh trim_range ota1_trim ota1_ac ota1_cmfb`),
+and ota1_ac once more on the extracted OTA1 at the two crossings that bind
+its margin and its unity-gain frequency
+(`signoff sim tests/cases/crossings.toml ota1_ac --corner ff_high_cold --at
+dcm=0.02`, and ff_wcs_low_hot at dcm=-0.02).
 There ota1_cmfb found no operating point at ff, 1.32 V, 0 C with wcs
 passives, and it now runs with a 1e13 ohm shunt on every node (design notes,
 Output common mode); that crossing was run again alone. One row of the
@@ -352,13 +403,13 @@ in `signoff/pending`. The tightest figures:
 | Block, testbench | Crossing | Figure | Limit |
 |---|---|---|---|
 | bias, bias_startup | ss_cold (ss, 1.08 V, 0 C) | 1.05 us | at most 5 us |
-| OTA1, ota1_ac | ff, 1.32 V, 0 C, bcs, input common mode +20 mV | 55.6 deg phase margin | at least 55 deg |
-| OTA1, ota1_ac | ff, 1.08 V, 105 C, wcs, input common mode -20 mV | 15.2 MHz | at least 15 MHz |
+| OTA1, ota1_ac | ff, 1.32 V, 0 C, bcs, input common mode +20 mV | 55.8 deg phase margin (51.4 extracted, missed) | at least 55 deg |
+| OTA1, ota1_ac | ff, 1.08 V, 105 C, wcs, input common mode -20 mV | 15.2 MHz (15.1 extracted) | at least 15 MHz |
 | OTA1, ota1_ac | ss_hot, input common mode -20 mV | 15.4 MHz | at least 15 MHz |
-| OTA1, ota1_ac | ss, 1.08 V, 105 C, bcs, input common mode +20 mV | 57.1 dB at +-0.41 V (missed) | at least 60 dB |
-| OTA1, ota1_ac | ff, 1.08 V, 105 C, bcs, input common mode +20 mV | 59.2 dB at +-0.41 V (missed) | at least 60 dB |
+| OTA1, ota1_ac | ss, 1.08 V, 105 C, bcs, input common mode +20 mV | 57.7 dB at +-0.41 V (missed) | at least 60 dB |
+| OTA1, ota1_ac | ff, 1.08 V, 105 C, bcs, input common mode +20 mV | 59.5 dB at +-0.41 V (missed) | at least 60 dB |
 | OTA1, ota1_ac, 16 samples | ss, 1.08 V, 105 C, bcs, input common mode +20 mV | -24.3 to +7.8 mV output common mode | within +-30 mV |
-| OTA1, ota1_cmfb | ff, 1.32 V, 0 C, wcs | 53.1 deg, return 0.009 | at least 45 deg, at most 0.5 |
+| OTA1, ota1_cmfb | ff, 1.32 V, 0 C, wcs | 53.4 deg | at least 45 deg |
 | trim DAC, trim_range | ff, 1.32 V, 0 C, wcs | 21.4 mV span, 0.69 mV step | at least 20 mV |
 | trim DAC, trim_range | ss, 1.08 V, 105 C, bcs | 1.05 mV step | at most 1.1 mV |
 | OTA1 and trim, ota1_trim | ss, 1.08 V, 0 C, bcs, input common mode +20 mV | -0.63 mV | within +-1 mV |
@@ -423,26 +474,22 @@ core count, the wall time and the CPU total. `signoff/modulator.toml` holds
 every locked row and the project's own rows; `signoff/ota1.toml` signs the
 drawn OTA1 off alone, with DRC, LVS and its extracted phase margin.
 
-The last run on a clean clone (revision f4213f0; the commits after it change
-only documents), on 8 cores with nothing else running, took 1649 s of wall
-time (27.5 minutes) and 164.5 CPU minutes, and ended with `SIGNOFF OPEN` for
-the modulator (everything failing is listed) and `SIGNOFF PASS` for OTA1.
-Three earlier clean-clone runs of the same decks on the same machine took
-1464 s and 146.5 CPU minutes (revision 874746c), 1703 s and 165.5 CPU
-minutes (revision 2dbeae7) and 1841 s and 182.0 CPU minutes (revision
-58c9562). Every whole-modulator and model bench gave the same output in all
-four, but each transient took 1039 to 1107 s, then 1192 to 1318 s, then
-1383 to 1451 s and last 1209 to 1270 s, so the machine's own speed moved by
-a third over the session, and the wall time follows it.
-The whole-modulator transients set the wall time. mod_dc25 and model_agree
-simulate the same transient at each corner, so within one signoff run they
-share it, and five transients run (mod_dc25 at four corners, mod_dcm50 at
-tt) while the four model_agree runs wait for theirs. CI gives signoff four
-slots more than cores, because the waiting runs hold a slot without a core.
-The clean-clone run before that change took 2508 s and 215.5 CPU minutes on
-the same machine, in the session's first hour, with the same output from
-every whole-modulator bench; the run of revision 874746c, 40 minutes later,
-is the one to compare it with (0.58 of the wall time, 0.68 of the CPU).
+CI time, before and after the chopped first stage, on this machine (8
+cores; `.ci/run` prints the wall time and the CPU total of its children):
+
+| Revision | What runs | Wall | CPU |
+|---|---|---|---|
+| 053d2a2, before | five transients, model_agree sharing mod_dc25's; 2^16-clock model records | 2484 s | 175.8 min |
+| 24eb16c, after | five transients in mod_dc25 and mod_dcm50 with the model beside them; chop_offset; 2^20-clock records in two modes; three chopper faults | not finished when this was written | |
+
+The run before was started with `nice -n 10` while other simulations of this
+session shared the machine (load 8 to 12), so its wall time is long; its CPU
+total is the figure to compare. The last landing's run of the same decks,
+on the machine of that session, took 1585 s and 164.5 CPU minutes.
+The five whole-modulator transients set the wall time. signoff fills its
+slots in row order, and the transients' rows follow the mismatch rows, so
+`.ci/run` gives signoff two slots more than cores, which lets all five start
+in the first wave, about 8 minutes into the run.
 
 ## Conventions
 
@@ -475,11 +522,15 @@ is the one to compare it with (0.58 of the wall time, 0.68 of the CPU).
 
 ## CPU time
 
-mod_dc25 and mod_dcm50 are command benches (`tools/modulator_run.py`). Each
-run first applies the DC trim rule of the OTA1 trim testbenches
-(`benches/ota1_search.inc`) to bias, OTA1 and the trim DAC at operating points,
-then runs the whole-modulator transient (supply ramp, 32 clocks of reset, 289
-counted and settling clocks) with the code it found, and counts the ones. The
+mod_dc25 and mod_dcm50 are command benches (`tools/model_run.py modulator`,
+with the transient in `tools/modulator_run.py`). Each run first takes the
+model's parameters from the block decks, applies the DC trim rule of the OTA1
+trim testbenches (`benches/ota1_search.inc`) to bias, OTA1 and the trim DAC at
+operating points, then runs the whole-modulator transient (supply ramp, 32
+clocks of reset, 289 counted and settling clocks) with the code it found,
+counts the ones, and runs the model from the same release of RSTI. A
+transient that stops on a time step too small at chgtol 5e-14 runs again at
+1e-14 (design notes, Time step stops with the choppers). The
 first build carried an idle copy of bias, OTA1 and the trim DAC inside the
 transient for the trim rule (90 of 435 transistors); it is gone.
 
