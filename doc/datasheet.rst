@@ -209,8 +209,8 @@ Electrical characteristics
 
 Figures come from the CI runs recorded in the README, with ``signoff run
 signoff/modulator.toml``, in the conversion mode unless a row says trimmed.
-n/a marks a figure at tt of the whole-modulator runs that those runs did not
-give (README, Results). Minimum and maximum are taken over the four corners,
+The whole-modulator figures at tt come from a run of the same decks at tt
+(README, Results). Minimum and maximum are taken over the four corners,
 and over the 16 fixed-seed mismatch samples where the row has them; typical
 is tt. Source names what was simulated: transistors means OTA1 from its
 extracted layout (capacitance only) with every other block as its
@@ -245,28 +245,28 @@ estimates from ``.noise``, because ngspice has no periodic noise analysis.
      - model
    * - Ones-density error, +25% of full scale, conversion mode
      - 0.00
-     - n/a
+     - 0.00
      - 0.00
      - +-2 %FS
      - mod_dc25
      - transistors
    * - Ones-density error, -50% of full scale, trimmed mode, tt
-     - -
-     - n/a
-     - -
+     -
+     - +0.78
+     -
      - +-2 %FS
      - mod_dcm50
      - transistors
    * - Model minus transistor ones density, +25%
      - 0.00
-     - n/a
+     - 0.00
      - 0.00
      - +-1.5 %FS
      - mod_dc25
      - model and transistors
    * - Supply power while converting
      - 241.5
-     - n/a
+     - 305.7
      - 426.8
      - <= 500 uW at tt
      - mod_dc25

@@ -87,20 +87,22 @@ release of RSTI with its noise off:
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Ones-density error at +25% of full scale (mod_dc25) | within +-2 %FS | n/a | 0.00 | 0.00 | 0.00 |
-| Ones-density error at -50% of full scale, trimmed (mod_dcm50) | within +-2 %FS | n/a | | | |
-| Supply power while converting (mod_dc25) | at most 500 uW at tt | n/a | 241.5 | 282.1 | 426.8 |
-| Model minus transistor ones density (mod_dc25) | within +-1.5 %FS | n/a | 0.00 | 0.00 | 0.00 |
-| Lag of the best match over the first 64 clocks (mod_dc25) | 0 | n/a | 3 | 0 | 2 |
-| Clocks from the release until the first differing bit (mod_dc25) | | n/a | 0 | 23 | 0 |
-| Transient runs, a second at chgtol 1e-14 after a stop (mod_dc25) | | n/a | 1 | 1 | 1 |
+| Ones-density error at +25% of full scale (mod_dc25) | within +-2 %FS | 0.00 | 0.00 | 0.00 | 0.00 |
+| Ones-density error at -50% of full scale, trimmed (mod_dcm50) | within +-2 %FS | +0.78 | | | |
+| Supply power while converting (mod_dc25) | at most 500 uW at tt | 305.7 | 241.5 | 282.1 | 426.8 |
+| Model minus transistor ones density (mod_dc25) | within +-1.5 %FS | 0.00 | 0.00 | 0.00 | 0.00 |
+| Lag of the best match over the first 64 clocks (mod_dc25) | 0 | 0 | 3 | 0 | 2 |
+| Clocks from the release until the first differing bit (mod_dc25) | | 79 | 0 | 23 | 0 |
+| Transient runs, a second at chgtol 1e-14 after a stop (mod_dc25) | | 2 | 1 | 1 | 1 |
 
 One count in 256 is 0.78 %FS. The ss_cold, ss_hot and ff_hot columns come
 from the CI run of revision 05b7647, whose first run of each transient is the
 same deck as this revision's; at tt that run stopped on a time step too small
 in both modes, and this revision runs such a transient again at chgtol 1e-14,
-so the tt figures (n/a above) are printed by the CI run of this revision and
-were not at hand when this was written. The lag row is missed and listed: the first
+so the tt figures come from `signoff sim signoff/modulator.toml mod_dc25
+mod_dcm50 --corner tt` on this revision's benches with the tolerance set to
+1e-14 from the start, which is the deck of that second run (mod_dcm50 at tt
+gives +0.78 %FS, 65 ones, 305.7 uW). The lag row is missed and listed: the first
 counted bit is decided while both integrators are shorted, on a residue of
 the last DAC charge that the model leaves out (design notes, Early split of
 the bitstreams at ss_cold), and the ones densities still agree.
