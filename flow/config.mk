@@ -5,6 +5,7 @@ FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(DESIGN_CONFIG))))
 
 export VERILOG_FILES = $(FLOW_DIR)/../rtl/trim_search.sv \
                       $(FLOW_DIR)/../rtl/chop_divider.sv \
+                      $(FLOW_DIR)/../rtl/sinc3.sv \
                       $(FLOW_DIR)/../rtl/modulator_logic.sv
 export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
 

@@ -17,10 +17,12 @@ module sar_bench;
   logic       bs;
   logic [5:0] trim;
   logic       cal, rsti, chop, done;
+  logic [19:0] data;
+  logic       drdy;
   logic       free_chop, model_chop;
   bit         chop_running = 1'b0;
 
-  modulator_logic digital (.clk, .rst_n, .bs, .trim, .cal, .rsti, .chop, .done);
+  modulator_logic digital (.clk, .rst_n, .bs, .trim, .cal, .rsti, .chop, .done, .data, .drdy);
   modulator_model model (.clk, .rsti, .cal, .trim, .chop(model_chop), .vin, .bs);
 
   // a second divider on the same rsti stands in for a chop that is not held low in the search

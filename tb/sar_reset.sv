@@ -11,11 +11,13 @@ module sar_reset;
   logic       bs = 1'b0;
   logic [5:0] trim;
   logic       cal, rsti, chop, done;
-  logic [9:0] unknown;
+  logic [19:0] data;
+  logic       drdy;
+  logic [30:0] unknown;
   bit         armed = 1'b0;
   logic       finished;
 
-  modulator_logic digital (.clk, .rst_n, .bs, .trim, .cal, .rsti, .chop, .done);
+  modulator_logic digital (.clk, .rst_n, .bs, .trim, .cal, .rsti, .chop, .done, .data, .drdy);
 
   initial forever begin
     #(PERIOD / 2);
@@ -31,12 +33,13 @@ module sar_reset;
     bs <= #40 lfsr[0];
   end
 
-  // unknown is one flag per output bit (trim[5:0], cal, rsti, chop, done), set by any x or z
-  // sampled from the first assertion of rst_n on, so the figure counts output bits, not samples
+  // unknown is one flag per output bit (trim[5:0], cal, rsti, chop, done, data[19:0], drdy), set
+  // by any x or z sampled from the first assertion of rst_n on, so the figure counts output bits,
+  // not samples
   task automatic sample();
-    logic [9:0] outputs;
-    outputs = {trim, cal, rsti, chop, done};
-    for (int index = 0; index < 10; index++)
+    logic [30:0] outputs;
+    outputs = {trim, cal, rsti, chop, done, data, drdy};
+    for (int index = 0; index < 31; index++)
       if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) unknown[index] = 1'b1;
   endtask
 
