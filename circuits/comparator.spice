@@ -9,8 +9,6 @@ xcross_np outn outp nodep VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.20
 xcross_nn outp outn noden VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xcross_pp outn outp VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xcross_pn outp outn VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-cwire_outp outp VSS 0.5f $ wire
-cwire_outn outn VSS 0.5f $ wire
 
 * reset, internal nodes too so that no decision is remembered
 xreset_op outp CLK VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
