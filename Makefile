@@ -1,7 +1,7 @@
 CONFIG := signoff/modulator.toml
 PYTHON ?= python3
 
-.PHONY: all run test signoff comparator crossings sar flow layout layout-rules layout-plot model-records model-seeds trimmed plots model-verilator clean
+.PHONY: all run test signoff comparator crossings sar decim flow layout layout-rules layout-plot model-records model-seeds trimmed overload plots model-verilator clean
 
 all: test
 
@@ -28,21 +28,27 @@ sar:
 	signoff sim $(CONFIG) sar_bench --corner tt -j 1
 	signoff sim $(CONFIG) sar_reset --corner tt -j 1
 
-# stock openroad flow on the whole logic (trim search and chop divider), into build/flow
+# decimator bench, the model's bitstreams through the whole logic
+decim:
+	signoff sim $(CONFIG) decim_bench --corner tt -j 1 --out build/decim
+
+# stock openroad flow on the whole logic (trim search, chop divider and decimator), into build/flow
 flow:
 	tools/sar_flow.sh
 
-# drawn first ota, and its picture for the documents. the kit's pcell library
+# drawn blocks, and their pictures for the documents. the kit's pcell library
 # writes its preprocessed modules under fixed names in the temporary folder and
 # deletes them, so two trees drawing at once each need a folder of their own.
 KLAYOUT := mkdir -p build/tmp && TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-layout:
-	$(KLAYOUT) -zz -r layout/ota1.py
+DRAWN := ota1 ota2 comparator
 
-# the kit's LU.b and wide-metal spacing, measured on the drawing
+layout:
+	for block in $(DRAWN); do $(KLAYOUT) -zz -r layout/$$block.py || exit 1; done
+
+# the kit's LU.b and wide-metal spacing, measured on each drawing
 layout-rules: layout
-	$(PYTHON) tools/rule_figures.py build/gds/ota1.gds --check
+	for block in $(DRAWN); do $(PYTHON) tools/rule_figures.py build/gds/$$block.gds --check || exit 1; done
 
 layout-plot: layout
 	$(KLAYOUT) -zz -r layout/plot.py
@@ -64,11 +70,16 @@ model-seeds: layout
 trimmed: layout
 	signoff sim $(CONFIG) mod_dc25_trimmed --corner ss_cold,ss_hot,ff_hot -j 3 --out build/trimmed
 
+# overload of 1.3 times full scale for 64 clocks, then +25%, conversion mode, outside ci
+overload: layout
+	signoff sim $(CONFIG) mod_overload --corner ss_cold,ff_hot -j 2 --out build/overload
+
 # datasheet plots; sndr_amplitude.png is redrawn from doc/model_records.csv
 plots: layout
 	signoff sim $(CONFIG) model_sine --corner tt -j 1 --out build/plots/sine
 	signoff sim $(CONFIG) ota1_ac trim_range --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 1 --out build/plots/blocks
 	$(PYTHON) tools/plots.py build/plots
+	$(PYTHON) tools/decim_response.py
 
 # the model built by verilator, compared bit for bit with icarus
 model-verilator:

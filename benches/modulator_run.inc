@@ -6,13 +6,11 @@
 .param trel={32*tclk+5n}
 .param tstart={trel+32*tclk}
 .param tchop={trel-5n+32*tclk+2n}
-.param clocks=289
 .param tstop={trel+clocks*tclk}
+.param tstep={trel+step*tclk}
 .csparam tstop_cs={tstop}
 .csparam tstart_cs={tstart}
-.csparam trelax_cs={trel+100n}
 .csparam vdd_cs={vdd}
-.csparam chgtol_cs={chgtol_run}
 
 * supply, clock and reset: every pin ramps with the supply, reset is held for
 * 32 clocks and released just after a rising edge
@@ -32,9 +30,11 @@ rcal calpin cal 1k
 vchop choppin 0 pulse(0 {vdd*chop} {tchop+(1-chop)*tstop} 1n 1n {32*tclk-1n} {64*tclk})
 rchop choppin chop 1k
 
-* input and reference through their source impedances
-vip vippin 0 pwl(0 0 1u {vcm+share*(vrefp-vrefn)/2})
-vin vinpin 0 pwl(0 0 1u {vcm-share*(vrefp-vrefn)/2})
+* input and reference through their source impedances. the input starts at
+* first and steps to share 5 ns after the rising edge that ends clock step, a
+* step past the end of the run in the dc runs
+vip vippin 0 pwl(0 0 1u {vcm+first*(vrefp-vrefn)/2} {tstep} {vcm+first*(vrefp-vrefn)/2} {tstep+1n} {vcm+share*(vrefp-vrefn)/2})
+vin vinpin 0 pwl(0 0 1u {vcm-first*(vrefp-vrefn)/2} {tstep} {vcm-first*(vrefp-vrefn)/2} {tstep+1n} {vcm-share*(vrefp-vrefn)/2})
 rip vippin vip 1k
 rin vinpin vin 1k
 vrp vrppin 0 pwl(0 0 1u {vrefp})
@@ -79,23 +79,12 @@ ct0 t0 0 50f
 
 .tran 1n {tstop} 0 5n uic
 
-* the transient keeps the project's reltol of 1e-4. at 3e-4 it stops on a
-* time step too small at ff_hot, and at 5e-4 or 1e-3 sooner.
-* after rsti is released chgtol goes from 1e-14 to chgtol_run, 5e-14 on a first
-* run, because most steps fall on the clock edges, where the charges of the
-* small switching devices lie under chgtol. side by side at the four corners
-* this took 24 to 31% less cpu with the same bitstream. 1e-13 stopped on a time
-* step too small at tt, and with the choppers 5e-14 stops now and then just
-* after a clock edge, so the bench runs again at 1e-14 when it does.
-* the start-up keeps 1e-14, because a change there can shift the comparator's
-* alternation on the shorted x2 during reset, and with it every later bit.
-* option reaches a resumed analysis only when run started it from its card.
+* the transient keeps the project's reltol of 1e-4 and ngspice's chgtol of
+* 1e-14 throughout. reltol 3e-4 stops on a time step too small at ff_hot, and
+* with the choppers chgtol 5e-14 after the release stops now and then just after
+* a clock edge, so a run at either would have to be repeated.
 .control
-stop when time > $&trelax_cs
 run
-option chgtol=$&chgtol_cs
-delete all
-resume
 meas tran idd_avg avg i(vdd) from=$&tstart_cs to=$&tstop_cs
 let power = -idd_avg*vdd_cs*1e6
 echo "power_uw = $&power"

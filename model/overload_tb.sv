@@ -38,7 +38,8 @@ module overload_tb;
     if (!$value$plusargs("out=%s", path)) path = "overload.txt";
     trim = code[5:0];
     counted = -1;
-    stage = 0;
+    // with no normal stage the input holds the peak through reset and the release clock
+    stage = normal == 0 ? 1 : 0;
     integrated = 0;
     #0.001;
     period = 1e9 / dut.fclk;

@@ -14,6 +14,7 @@ import density
 import flicker_fit
 import lag
 import modulator_run
+import overload
 import spectrum
 from modulator_run import RunError, figure
 from wrdata import MeasureError
@@ -24,7 +25,9 @@ MODEL = ROOT / "model" / "modulator.sv"
 STREAM = ROOT / "model" / "stream_tb.sv"
 DIVIDER = ROOT / "rtl" / "chop_divider.sv"
 STREAM_SOURCES = [MODEL, DIVIDER, STREAM]
-SEARCH = [ROOT / "rtl" / "trim_search.sv", DIVIDER, ROOT / "rtl" / "modulator_logic.sv", ROOT / "tb" / "search_tb.sv"]
+OVERLOAD_SOURCES = [MODEL, DIVIDER, ROOT / "model" / "overload_tb.sv"]
+SEARCH = [ROOT / "rtl" / "trim_search.sv", DIVIDER, ROOT / "rtl" / "sinc3.sv", ROOT / "rtl" / "modulator_logic.sv",
+          ROOT / "tb" / "search_tb.sv"]
 
 BOLTZMANN = 1.380649e-23
 OSR = 64
@@ -391,6 +394,56 @@ def modulator(share, chop, header, netlist, folder):
     return 0
 
 
+# overload: the input sits at the peak from power-up through OVERLOAD_CLOCKS counted
+# clocks, the release clock among them, then steps to the level
+OVERLOAD_PEAK = 1.3
+OVERLOAD_LEVEL = 0.25
+OVERLOAD_CLOCKS = 64
+OVERLOAD_RECORD = 224
+
+STATE_SAVES = """.save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+.control
+set wr_singlescale
+wrdata states.txt v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+.endc
+"""
+
+
+def overload_run(header, netlist, folder):
+    """Whole-modulator overload in the conversion mode, then the model from the same release with its noise off."""
+    params, found, _ = model_inputs(folder, header, netlist)
+    binary = compile_model(folder, OVERLOAD_SOURCES, "overload")
+
+    figures, rows = modulator_run.transient(OVERLOAD_LEVEL, header, netlist, folder, chop=True,
+                                            first=OVERLOAD_PEAK, step=OVERLOAD_CLOCKS, clocks=OVERLOAD_RECORD,
+                                            extra=STATE_SAVES)
+    code = figures["trim_code"]
+    if found != code:
+        raise RunError(f"ota1_trim found code {found}, the modulator's trim deck {code}")
+    try:
+        transistor, _, edges = density.counted_bits(rows, OVERLOAD_RECORD)
+        states = overload.states(folder / "states.txt", edges)
+    except MeasureError as error:
+        raise RunError(str(error))
+
+    # overload_tb's stage counter starts at the first counted clock, and with no
+    # normal stage its input holds the peak through the release clock too, so its
+    # overload count is one short of the transistor's
+    simulate_model(folder, binary, [
+        "+params=params.txt", "+out=model_overload.txt", f"+code={code}", "+noise=0", "+chop=1", "+normal=0",
+        f"+overload={OVERLOAD_CLOCKS - 1}", f"+recovery={OVERLOAD_RECORD - OVERLOAD_CLOCKS - 1}",
+        f"+peak={OVERLOAD_PEAK}", f"+level={OVERLOAD_LEVEL}"], "model_overload.log")
+    try:
+        model = overload.read_model(folder / "model_overload.txt")
+        figures.update(overload.figures(transistor, model, states, OVERLOAD_CLOCKS))
+    except MeasureError as error:
+        raise RunError(str(error))
+    (folder / "clocks.txt").write_text("# clock, transistor bs, x1 V, x2 V, ota1 output common mode V\n" + "".join(
+        f"{index} {bit} {x1:.6f} {x2:.6f} {ocm:.6f}\n" for index, (bit, (x1, x2, ocm)) in enumerate(zip(transistor, states))))
+    print_figures(figures)
+    return 0
+
+
 def search_rule(table):
     code = 0
     for bit in range(5, -1, -1):
@@ -492,6 +545,7 @@ def main(argv=None):
     whole.add_argument("--share", type=float, required=True, help="input as a share of full scale, -1 to 1")
     whole.add_argument("--chop", action="store_true", help="conversion mode, CHOP toggling")
     benches.add_parser("trim", help="DC rule and the search on the model, one mismatch sample")
+    benches.add_parser("overload", help="whole-modulator overload and recovery, conversion mode")
     again = benches.add_parser("retone", help="outside signoff: a model_sine run's tones with other seeds")
     again.add_argument("run", type=pathlib.Path, help="run folder of a finished model_sine")
     again.add_argument("--first-seed", type=int, required=True)
@@ -507,6 +561,8 @@ def main(argv=None):
             return sine(header, netlist, folder, args.first_seed)
         if args.bench == "modulator":
             return modulator(args.share, args.chop, header, netlist, folder)
+        if args.bench == "overload":
+            return overload_run(header, netlist, folder)
         return trim(header, netlist, folder)
     except (RunError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)

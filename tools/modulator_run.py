@@ -10,8 +10,9 @@ import density
 
 BENCHES = pathlib.Path(__file__).resolve().parents[1] / "benches"
 
-# charge tolerance after the release of RSTI, first and second run
-CHGTOL = (5e-14, 1e-14)
+# counted clocks after the release of RSTI: 32 settling and 256 counted, and the
+# one whose decision is read at the last edge
+CLOCKS = 289
 
 # ngspice -b exits 0 after most failures inside .control, so its log is read too
 FAILURES = re.compile(r"^\s*error\b|\berror:|simulation\(s\) aborted|timestep too small", re.IGNORECASE | re.MULTILINE)
@@ -60,8 +61,13 @@ def simulate(deck, text):
     return output
 
 
-def transient(share, header, netlist, folder, chop=False):
-    """DC trim rule, then the whole-modulator transient at its code. Returns the figures and the waveform rows."""
+def transient(share, header, netlist, folder, chop=False, first=None, step=None, clocks=CLOCKS, extra=""):
+    """DC trim rule, then the whole-modulator transient at its code. Returns the figures and the waveform rows.
+
+    The input sits at first until clock step after the release of RSTI and at share
+    after it; by default it sits at share throughout. extra is added to the deck."""
+    if first is None:
+        first, step = share, clocks + 1
     figures = {}
     includes = f".include {header}\n.include {netlist}\n"
 
@@ -73,30 +79,22 @@ def transient(share, header, netlist, folder, chop=False):
     code = trim_code(trim)
     figures["trim_code"] = code
 
-    # the relaxed charge tolerance first; a stop on a time step too small runs the
-    # whole transient again at the start-up's tolerance, and the first log is kept
     deck = folder / "transient.sp"
-    for attempt, chgtol in enumerate(CHGTOL, 1):
-        (folder / "bs.txt").unlink(missing_ok=True)
-        try:
-            output = simulate(deck, (
-                f"whole modulator at {share:+g} of full scale\n"
-                + includes
-                + f".param share={share:.6g} chop={int(chop)} chgtol_run={chgtol:g}\n"
-                f".param {code_params(code)}\n"
-                f".include {BENCHES / 'modulator_run.inc'}\n"
-                ".end\n"))
-            break
-        except RunError as error:
-            if attempt == len(CHGTOL) or "timestep too small" not in str(error).lower():
-                raise
-            deck.with_suffix(".log").rename(folder / f"transient_chgtol_{chgtol:g}.log")
-    figures["transient_runs"] = attempt
+    (folder / "bs.txt").unlink(missing_ok=True)
+    output = simulate(deck, (
+        f"whole modulator at {share:+g} of full scale\n"
+        + includes
+        + f".param share={share:.6g} first={first:.6g} step={step:d} clocks={clocks:d} chop={int(chop)}\n"
+        f".param {code_params(code)}\n"
+        f".include {BENCHES / 'modulator_run.inc'}\n"
+        + extra
+        + ".end\n"))
     figures["power_uw"] = figure(output, "power_uw")
 
     try:
         rows = density.read_table(folder / "bs.txt")
-        figures.update(density.measure(rows, 32, 256, share))
+        if step > clocks:
+            figures.update(density.measure(rows, 32, 256, share))
     except density.MeasureError as error:
         raise RunError(str(error))
     return figures, rows

@@ -11,12 +11,6 @@ import modulator_run  # noqa: E402
 from test_density import waveform  # noqa: E402
 
 FAKE_NGSPICE = """#!/bin/sh
-echo "$PWD/$2" >> "$FAKE/calls"
-if [ -f "$FAKE/$2.first" ]; then
-    cat "$FAKE/$2.first"
-    rm "$FAKE/$2.first"
-    exit 0
-fi
 cat "$FAKE/$2.out" 2>/dev/null
 if [ "$2" = transient.sp ] && [ -f "$FAKE/bs.txt" ]; then
     cp "$FAKE/bs.txt" bs.txt
@@ -96,9 +90,19 @@ def test_transient_gives_code_power_and_density(bench, chop):
     assert printed["density_err_pct"] == pytest.approx(0.0, abs=1e-9)
     deck = (folder / "transient.sp").read_text()
     assert ".param b5=1 b4=0 b3=0 b2=1 b1=0 b0=1" in deck
-    assert f".param share=0.25 chop={int(chop)}" in deck
+    assert f".param share=0.25 first=0.25 step=290 clocks=289 chop={int(chop)}" in deck
     assert "cells.spice" in deck and "header.spice" in deck
     assert "modulator_trim.inc" in (folder / "trim.sp").read_text()
+
+
+def test_step_sets_first_and_leaves_the_density_out(bench):
+    fake, folder = bench
+    printed = modulator_run.transient(0.25, *modulator_run.signoff_paths(), chop=True, first=1.3, step=64, clocks=224,
+                                      extra=".save v(xdut.x1p)\n")[0]
+    assert "ones" not in printed and printed["power_uw"] == pytest.approx(282.5)
+    deck = (folder / "transient.sp").read_text()
+    assert ".param share=0.25 first=1.3 step=64 clocks=224 chop=1" in deck
+    assert deck.index("modulator_run.inc") < deck.index(".save v(xdut.x1p)") < deck.index(".end")
 
 
 def test_density_follows_share(bench):
@@ -134,40 +138,8 @@ def test_outside_signoff_fails(bench, monkeypatch):
         modulator_run.signoff_paths()
 
 
-def transient_calls(fake):
-    return [line for line in (fake / "calls").read_text().splitlines() if line.endswith("transient.sp")]
-
-
-def test_time_step_stop_runs_again_at_the_tighter_tolerance(bench):
-    fake, folder = bench
-    (fake / "transient.sp.first").write_text("doAnalyses: TRAN:  Timestep too small; time = 1.0e-04\n")
-    printed = transient(0.25)
-    assert printed["transient_runs"] == 2 and printed["ones"] == 160
-    assert len(transient_calls(fake)) == 2
-    assert "chgtol_run=1e-14" in (folder / "transient.sp").read_text()
-    assert "Timestep too small" in (folder / "transient_chgtol_5e-14.log").read_text()
-
-
-def test_first_run_at_the_relaxed_tolerance(bench):
-    fake, folder = bench
-    assert transient(0.25)["transient_runs"] == 1
-    assert len(transient_calls(fake)) == 1
-    assert "chgtol_run=5e-14" in (folder / "transient.sp").read_text()
-
-
-@pytest.mark.parametrize("first", ["Error: measure idd_avg failed\n", "doAnalyses: simulation(s) aborted\n"])
-def test_other_failures_do_not_run_again(bench, first):
-    fake, _ = bench
-    (fake / "transient.sp.first").write_text(first)
-    with pytest.raises(modulator_run.RunError):
-        transient(0.25)
-    assert len(transient_calls(fake)) == 1
-
-
-def test_second_stop_fails(bench):
+def test_time_step_stop_fails(bench):
     fake, _ = bench
     (fake / "transient.sp.out").write_text("doAnalyses: TRAN:  Timestep too small; time = 1.0e-04\n")
     with pytest.raises(modulator_run.RunError, match="Timestep too small"):
         transient(0.25)
-    assert len(transient_calls(fake)) == 2
-
