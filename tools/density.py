@@ -14,7 +14,11 @@ from wrdata import MeasureError, read_rows
 
 
 def read_table(path):
-    rows = read_rows(path, ("time", "clk", "rsti", "bs"))
+    return time_ordered(read_rows(path, ("time", "clk", "rsti", "bs")), path)
+
+
+def time_ordered(rows, path):
+    """Waveform rows checked for rising time, with rows of one time point merged."""
     if len(rows) < 2:
         raise MeasureError(f"{path} holds no waveform")
     kept = [rows[0]]

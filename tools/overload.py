@@ -77,19 +77,9 @@ def settled_pct(bits, clocks=3 * WINDOW):
 
 def states(path, edges, lead=STATE_LEAD):
     """x1, x2 (differential) and OTA1's output common mode at the end of each counted clock's p2."""
-    rows = read_rows(path, ("time", "x1p", "x1n", "x2p", "x2n"))
-    if len(rows) < 2:
-        raise MeasureError(f"{path} holds no waveform")
-    if rows[0][0] > edges[0] - lead or rows[-1][0] < edges[-1] - lead:
+    kept = density.time_ordered(read_rows(path, ("time", "x1p", "x1n", "x2p", "x2n")), path)
+    if kept[0][0] > edges[0] - lead or kept[-1][0] < edges[-1] - lead:
         raise MeasureError(f"{path} does not span the counted clocks")
-    kept = [rows[0]]
-    for row in rows[1:]:
-        if row[0] < kept[-1][0]:
-            raise MeasureError(f"{path}: time runs backwards at {row[0]:.6g} s")
-        if row[0] == kept[-1][0]:
-            kept[-1] = row
-        else:
-            kept.append(row)
     result = []
     for edge in edges:
         x1p, x1n, x2p, x2n = density.value_at(kept, edge - lead)
