@@ -6,7 +6,8 @@ delta-sigma modulator for on-die voltage and temperature telemetry, on IHP
 SG13G2 with sg13_lv transistors, cap_cmim capacitors and rppd resistors. It
 converts a differential input within a full scale of +-0.6 V into a
 bitstream BS at the clock rate of 2.56 MHz, whose ones density follows the
-input. A decimation filter outside the macro takes the in-band signal up to
+input. A sinc3 decimator by 64 in the logic beside the macro turns the
+bitstream into 20-bit words at 40 kS/s, and the in-band signal is taken up to
 20 kHz (oversampling ratio 64). A 6-bit current DAC trims the offset of the
 first integrator's OTA, and a small block of logic finds the trim code in
 production with the modulator itself as the comparator.
@@ -450,6 +451,15 @@ peak is 72.9 dB at -5 dBFS, and the dynamic range 80.9 dB. After 256 clocks at
 1.3 times full scale the integrators return within their normal swing 29 to
 30 clocks after the input does.
 
+On transistors in the conversion mode (``make overload``, OTA1 drawn, OTA2
+and the comparator as schematics), after 64 clocks at 1.3 times full scale
+and then +25%, the ones density over 32 clocks is back within 2 %FS of the
+model's settled density 8 clocks after the overload at ss_cold and 9 at
+ff_hot (the model takes 6 and 9). Both integrators sit at the supply during
+the overload. OTA1's output common mode moves by up to 128 mV at ss_cold and
+171 mV at ff_hot as the first integrator leaves the rail, and settles within
+about 12 clocks with one overshoot of at most 20 mV, without ringing.
+
 .. image:: sndr_amplitude.png
    :width: 600
 
@@ -523,6 +533,12 @@ BS is sampled on the rising edge.
    * - done
      - output
      - high once the code is found, until the next reset
+   * - data[19:0]
+     - output
+     - sinc3 word, two's complement, +-full scale reads +-262144
+   * - drdy
+     - output
+     - high for one clock when a new word is on data, every 64 clocks
 
 Tester sequence
 ~~~~~~~~~~~~~~~
@@ -556,11 +572,62 @@ Tester sequence
      -
 
 The logic's ports, registers, constraints and flow results are in the trim
-search logic document. The logic top with the search and the chop divider,
-routed with the stock OpenROAD flow for ihp-sg13g2 at 2.56 MHz with a 5%
-derate, has no DRC violation apart from the die-level density rules, and
-setup and hold slack of 194.0 and 0.51 ns at the slow corner and 194.6 and
-0.09 ns at the fast corner.
+search logic document. The logic top with the search, the chop divider and
+the decimator, routed with the stock OpenROAD flow for ihp-sg13g2 at
+2.56 MHz with a 5% derate (36,303 um2 of cells at 40% utilisation), has no
+DRC violation apart from the die-level density rules, and setup and hold
+slack of 193.5 and 0.50 ns at the slow corner and 194.4 and 0.09 ns at the
+fast corner (``tools/sar_flow.sh`` on the decimator's revision, 07560a7).
+
+Decimator
+---------
+
+``rtl/sinc3.sv`` is a third-order cascaded integrator-comb filter that
+decimates BS by 64. BS, sampled on the rising edge of CLK, enters as +1 or -1.
+Three integrators run at the clock rate and three combs every 64th clock,
+all in 20-bit two's complement, whose wrap-around is exact because the gain
+is 64^3 = 2^18. Full scale therefore reads +-262144, +25% of full scale
+65536, and an all-ones stream exactly +262144. RSTI clears every register, as
+it clears the integrators and the chop divider, so the first word is ready 64
+clocks after RSTI is released, every word spans one whole chop period, and
+the third is the first that holds no clock of the reset. DRDY is high for the
+clock in which a new word stands on DATA. The words taken while the trim
+search runs are words of the loop with CAL high and are not conversions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Item
+     - Value
+   * - Word rate
+     - 40 kS/s at 2.56 MHz
+   * - Word format
+     - 20-bit two's complement, 262144 per full scale
+   * - DATA valid
+     - from the rising CLK edge that raises DRDY until the edge 64 clocks
+       later
+   * - Group delay
+     - 94.5 clocks (37 us)
+   * - Step settled within 256 LSB
+     - 3 words
+   * - Gain at 1 kHz, 20 kHz
+     - -0.03 dB, -11.8 dB
+   * - Nulls
+     - multiples of 40 kHz, where the chop ripple lies
+
+.. image:: decim_response.png
+   :width: 600
+
+The gain falls gently in the band, so the words serve telemetry near DC or a
+later half-band stage. decim_bench runs the whole logic in Icarus with the
+model at the nominal parameters (seed 1). It reads exactly +262144 and
+-262144 for all ones and all zeros, settles within three words after a step
+of half the full scale and after an overload of 1.3 times full scale, adds at
+most 34.9 LSB to the mean of the bits over a DC sweep from -50% to +50% of
+full scale, and gives 74.34 dB of SNDR at -6 dBFS where the bitstream's own
+in-band figure is 72.59 dB (``signoff sim signoff/modulator.toml decim_bench``,
+model).
 
 Layout
 ------
@@ -575,7 +642,23 @@ every N+ area, and every port labelled on metal. The input chopper's four
 switches sit in a row under the input quad, mirrored about its axis, and the
 output chopper's transmission gates stand in mirrored pairs beside the output
 devices. It has no DRC error and matches its schematic (53 devices, 16
-ports). The other blocks are not drawn yet.
+ports).
+
+.. image:: ota2_layout.png
+   :width: 300
+
+.. image:: comparator_layout.png
+   :width: 400
+
+OTA2 is drawn by ``layout/ota2.py``, 58.6 um by 108.5 um, with its input pair
+as a common-centroid row of four fingers with end dummies, and ties within
+7.8 um of every N+ area. The comparator is drawn by ``layout/comparator.py``,
+39.7 um by 30.2 um. Its matched pairs sit at mirrored places in one row, and
+its second half is the first turned by 180 degrees, so that both latch nodes
+carry the same wiring; a mismatch of 2 aF between them already turns a 10 uV
+decision. Both blocks have no DRC error, match their schematics, and are
+simulated from their extracted netlists in every bench that holds them. The
+bias, the trim DAC, the non-overlap generator and the switches are not drawn.
 
 Unmet figures
 -------------

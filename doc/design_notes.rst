@@ -388,6 +388,17 @@ Time step stops with the choppers
    run's log, and prints transient_runs. The digital pins keep their 50 fF,
    which stands for the wiring from the logic.
 
+   That rerun made the slowest bench twice as long. Side by side on one
+   machine at tt (mod_dc25, conversion mode), the deck with chgtol 5e-14
+   after the release stopped at 109.4 us, at a rising clock edge with trouble
+   at node clk, after 28 CPU-min, and its second run at 1e-14 had not
+   finished when signoff's 60-minute limit ended the bench. A clean-clone CI
+   run of that revision took 5384 s. The decks now keep ngspice's chgtol of
+   1e-14 from start to end, with no stop and resume at the release; the same
+   bench took 42.8 CPU-min (2568 s of user time, 0.0 %FS, 305.74 uW, model
+   difference 0, lag 0). That is about 0.6 of the old deck's cost at a corner
+   where it stops and about 1.3 times its cost where it does not.
+
 Second OTA
 ----------
 
@@ -430,6 +441,19 @@ Decision errors at 10 uV
    input, because the tolerance leaves about 100 uV of error on the latch
    nodes. The comparator testbench runs at reltol = 1e-5, and its input pattern
    repeats decisions of one sign, which an alternating pattern hides.
+
+Latch nodes of the drawn comparator
+   The comparator was first drawn with its second half mirrored about the
+   axis between the input devices, 18 um by 31 um. Its extracted latch nodes
+   differed by 0.8 fF, and BS never changed at the bench's 10 uV inputs; in
+   the schematic, 2 aF more on one latch node, or 1 fF of coupling from a
+   latch node to the set-reset latch, already turned those decisions. A
+   mirrored pair of nets cannot be equal, because both must cross the axis at
+   one place. The second half is now the first turned by 180 degrees, so the
+   wiring of the two latch nodes is the same, and the BS trunk, which has no
+   partner net, is kept more than 8 um from them, where the extraction keeps
+   no coupling. The dummy inverter carries a copy of the BS wiring tied to
+   VSS. The block grew to 39.7 um by 30.2 um.
 
 Supply current of the clock testbench
    The PMOS gate loads were first tied to the measured supply, so part of their
@@ -729,3 +753,27 @@ One transient a bench
    decks, the DC trim rule, the transient and the model from the same release
    of RSTI, and prints every figure taken from that transient; model_agree,
    the store and the extra signoff slots are gone.
+
+Overload recovery counted against a recovering stream
+   The transistor overload run first counted recovery until the ones density
+   over 32 clocks came within 2 %FS of the model's over the same clocks. Just
+   after the overload both streams still hold mostly ones, so the first window
+   already agreed and every run read 0 clocks. Recovery is now counted until
+   the density over the next 32 clocks is within 2 %FS of the density that
+   the model settles to, and the model's own recovery is counted the same
+   way beside it.
+
+A straight chopper passes model_sndr
+   A planted fault wires every crossed leg of both choppers straight. It
+   fails chop_suppression, but model_sndr still reads 72.31, 72.61, 72.09 and
+   72.07 dB at the four corners, because the trimmed mode's flicker costs only
+   0.3 to 0.5 dB in the model, and a straight chopper also drops the swap
+   noise. The fault stays, listed as a miss of model_sndr.
+
+Decimator
+---------
+
+Simulator crash in the decimator testbench
+   vvp of Icarus 13.0 crashed when a task's output argument was an array
+   element indexed by an automatic loop variable. The testbench copies the
+   element into a local variable first.

@@ -303,8 +303,11 @@ yet, and the item is listed in ``signoff/pending``.
        phase dip near 60 kHz that could ring after a loss of loop gain.
      - moderate
      - A transistor overload run outside CI at ss_cold and ff_hot.
-     - make overload
-     - not built; listed
+     - make overload (mod_overload)
+     - run once with OTA1 drawn and OTA2 and the comparator as schematics:
+       recovery in 8 and 9 clocks (model 6 and 9); OTA1's output common
+       mode moves by +128 and -171 mV and settles within about 12 clocks
+       with one overshoot of at most 20 mV, no ringing (README, Overload)
    * - R30
      - The worst CMRR of 64 samples sat 0.7 dB over its row, and the choppers
        add mismatched switches in series with the input pair.
@@ -374,6 +377,7 @@ yet, and the item is listed in ``signoff/pending``.
        bit.
      - moderate
      - All-ones, all-zeros and overload streams in the bench.
-     - decim_bench
-     - not built; listed
+     - decim_bench; the planted 19-bit fault decim_short
+     - built: +262144 and -262144 exactly, recovery in 3 words; the 19-bit
+       build reads -262144 for all ones and fails decim_top
 

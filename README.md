@@ -37,9 +37,9 @@ which follows the input pair's transconductance, so the step holds over the
 corners; a copy from the common-mode node supplies the DAC's fixed share of
 the common-mode current. The input chopper sits between the summing nodes
 and the pair's gates, and the output chopper between the first-stage outputs
-(where the trim DAC joins) and the output stage's gates. OTA1 is drawn by a
-klayout.db script and simulated from its extracted netlist; every other block
-is a hand-written schematic.
+(where the trim DAC joins) and the output stage's gates. OTA1, OTA2 and the
+comparator are drawn by klayout.db scripts and simulated from their extracted
+netlists; the other blocks are hand-written schematics.
 
 ```
             CLK  RSTI  CAL  CHOP      TRIM[5:0]
@@ -69,14 +69,13 @@ search as a tester sequence, and the figures that are not met.
 
 ## Results
 
-Figures come from clean-clone `.ci/run` runs of revision 05b7647 and of this
-revision (`signoff run signoff/modulator.toml`), which simulate the same
-decks but for the whole-modulator transient's second run, unless a row says
-otherwise. OTA1 is
-drawn, so every bench that holds it (ota1_ac, ota1_cmfb, ota1_cmrr,
-ota1_noise, trim_range, ota1_trim, ota1_drift, chop_offset and the
-whole-modulator runs) simulates its extracted netlist (capacitance only);
-every other block is the transistor schematic. The model rows come from the
+Figures come from the clean-clone `.ci/run` run of revision 0150b20
+(`signoff run` of every configuration in `signoff/`) unless a row says
+otherwise. OTA1, OTA2 and the comparator are drawn, so every bench that holds
+one of them (the OTA1, trim and chop benches, ota2_ac, ota2_cmfb, comparator,
+model_sine, trim_agree and the whole-modulator runs) simulates its extracted
+netlist (capacitance only); the bias, the trim DAC, the non-overlap generator
+and the switches are transistor schematics. The model rows come from the
 real-number model (`model/modulator.sv`), whose parameters come from block
 runs at the same corner.
 
@@ -206,6 +205,22 @@ The logic, from one run (no corner bears on it):
 | On-chip variation derate (sar_flow) | at least 5% | 5% |
 | Setup and hold slack, slow Liberty (sar_flow) | at least 0 | 194.0 ns, 0.508 ns |
 | Setup and hold slack, fast Liberty (sar_flow) | at least 0 | 194.6 ns, 0.086 ns |
+| Decimator testbench cases and failures (decim_bench) | at least 18, no failure | 18, 0 |
+| Words of an all-ones and an all-zeros stream (decim_bench) | exactly +262144, -262144 | +262144, -262144 |
+| Words until a half-scale step settles within 256 LSB (decim_bench) | at most 3 | 3 |
+| Words until recovery after 1.3 times full scale, then +25% (decim_bench) | at most 3 | 3 |
+| Mean word less the density of the bits under it, worst of eleven DC levels (decim_bench) | at most 175 LSB | 34.9 LSB |
+| SNDR of the words less the bitstream's in-band SNDR, -6 dBFS (decim_bench) | at least 0 dB | 1.74 dB (74.34 against 72.59) |
+
+decim_bench runs the whole logic in Icarus with the model, from the committed
+nominal parameters and seed 1, and checks every word against the sum of the
+bits that the logic sampled, and DRDY on every clock. Its DC sweep runs from
+-50% to +50% of full scale in eleven steps. A word counts as settled within
+256 LSB, about eight times the words' noise at -6 dBFS. The DC bound is the
+uncertainty that the first integrator's swing leaves on the density of the
+8192 bits under 128 words, 2 (0.41/0.6) / (0.25 8192) 2^18. The words read
+above the bitstream because the filter's droop near 20 kHz removes more
+shaped noise than aliasing adds; a filter one order short reads 14 dB below.
 
 The trimmed mode's mod_dc25 at the other corners runs outside CI with
 `make trimmed`. It was run on this session's benches before their last two
@@ -221,6 +236,39 @@ and once more with the pins loaded but without the second run:
 The target has not been run with the second run at 1e-14 that the bench now
 makes after such a stop, so the trimmed mode's figures at these three corners
 on the present benches are not recorded.
+
+## Overload
+
+`make overload` runs the whole modulator in the conversion mode at ss_cold
+and ff_hot with the input at 1.3 times full scale from power-up through the
+first 64 clocks after the release of RSTI, then at +25%, for 224 clocks, and
+the model from the same release with its noise off (mod_overload, no row).
+It saves only x1, x2 and OTA1's outputs. Recovery is counted from the first
+clock that carries +25% until the ones density over the next 32 clocks is
+within 2 %FS of the density that the model settles to, and the model's own
+recovery is counted the same way. The figures come from one run of the
+bench with OTA1 extracted and OTA2 and the comparator as schematics, before
+they were drawn, with the transient at chgtol 1e-14 throughout; the recovery
+figures were taken again from that run's records by the present
+`tools/overload.py`:
+
+| Figure | ss_cold | ff_hot |
+|---|---|---|
+| Clocks to recover, transistors | 8 | 9 |
+| Clocks to recover, model | 6 | 9 |
+| Ones density over the last 96 clocks, transistors and model | 27.1, 25.0 %FS | 25.0, 25.0 %FS |
+| Peak x1 and x2, differential, at the end of p2 | 1.060, 1.062 V | 1.294, 1.302 V |
+| Peak x1 and x2 in the model, clipped at the supply | 1.08, 1.08 V | 1.32, 1.32 V |
+| OTA1 output common mode, settled | 0.6036 V | 0.6037 V |
+| Largest excursion of OTA1's output common mode | +128 mV | -171 mV |
+| Supply power | 235.4 uW | 412.7 uW |
+
+Both integrators sit at the supply during the overload. OTA1's output common
+mode moves by 72 mV at ss_cold and 46 mV at ff_hot while its outputs are
+held there, jumps as the first integrator leaves the rail, and settles within
+about 12 clocks with one overshoot of at most 20 mV; it does not ring. The
+transistors' bitstream gives its first zero after the overload on the same
+clock as the model's at ff_hot and one clock later at ss_cold.
 
 Open items, with their reasons, are in `signoff/pending`, which CI prints.
 The design failures met on the way are in `doc/design_notes.rst`, and the
@@ -249,7 +297,7 @@ mode. In the conversion mode the worst corner, ff_hot, keeps 0.34 dB or more
 over the row with both seed sets. The trimmed mode reads 0.12 and 0.26 dB
 lower at ff_hot than before the chopper; the cause was not separated.
 
-## First OTA layout
+## Layout
 
 ![OTA1 layout](doc/ota1_layout.png)
 
@@ -292,7 +340,41 @@ measures two of the kit's rules on the drawing with `tools/rule_figures.py`:
 | Smallest space beside Metal5 wider and longer than 10 um | at least 0.6 um | 2.0 um |
 
 Metal3, Metal4 and TopMetal2 carry no line wide enough to fall in a class.
-These figures cannot be signoff rows, because a command bench must read the
+
+![OTA2 layout](doc/ota2_layout.png) ![comparator layout](doc/comparator_layout.png)
+
+`layout/ota2.py` draws OTA2, 58.6 um by 108.5 um. Its input pair is a
+common-centroid row of four 1 um fingers (xi1, xi2, xi2, xi1) with a dummy at
+each end; the sinks are interleaved, and the bias, tail, CMFB, load and output
+pairs are mirrored about their rows' axis, each row with end dummies and its
+own tie row. The Miller capacitors and the two-segment rppd zero resistors sit
+above the transistor rows. `layout/comparator.py` draws the comparator,
+39.7 um by 30.2 um. The matched pairs (input pair, the four latch devices,
+the resets and the two halves of the tail) sit at mirrored places in one row,
+but the second half is the first turned by 180 degrees, so that the two latch
+nodes are wired alike (design notes, Latch nodes of the drawn comparator).
+`make layout` draws all three blocks and `make layout-plot` redraws the three
+pictures (`layout/plot.py`).
+
+| Figure | OTA2 | Comparator |
+|---|---|---|
+| DRC errors in the kit's deck | 0 | 0 |
+| LVS | match, 30 devices | match |
+| Extracted wiring capacitance | 177.7 fF | |
+| Area | 6359 um2 | 1198.5 um2 |
+| LU.b, largest distance to a tie | 7.78 um | 5.69 um |
+| Smallest space beside wide Metal1, Metal2 | 10.54, 0.83 um | 9.64, 0.43 um |
+| Own row on the extracted block | ota2_pm 75.8 deg worst (ff_hot), at least 55 | bs_valid 14.8 ns worst (ss_hot), at most 40 |
+
+Each has its own configuration of kind analog, `signoff/ota2.toml` with the
+locked OTA2 limits and `signoff/comparator.toml` with the project's own BS
+row; both end `SIGNOFF PASS` (`signoff run ... -j 2` while they were built,
+and the CI run). On the extracted comparator BS is valid 8.97, 14.38, 14.79
+and 7.91 ns after CLK rises at tt, ss_cold, ss_hot and ff_hot (7.31 to
+11.82 ns on the schematic), because each latch node carries about 11 fF of
+wiring against the 0.5 fF that the schematic had estimated.
+
+The LU.b and spacing figures cannot be signoff rows, because a command bench must read the
 extracted netlist and this one reads only the GDS; the item is listed in
 `signoff/pending`, and `.ci/run` fails when `make layout-rules` finds a broken
 rule.
@@ -308,6 +390,14 @@ Planted faults, each a patch that signoff applies to a copy:
 | `tests/faults/chopper_straight.patch` | every crossed leg of both choppers wired straight, in schematic and drawing, so the choppers never swap | chop_suppression (fault chopper_straight) and model_sndr (fault chopper_straight_sndr), in signoff/modulator.toml |
 | `tests/faults/chopper_wrong_phase.patch` | one crossed PMOS of the output chopper on CSB instead of CXB, in schematic and drawing | chop_offset, in signoff/modulator.toml |
 | `tests/faults/trim_search_count.patch` | BS registered once more in the trim search, so each count window starts one clock early | sar_failures (7 of 20 cases), in signoff/modulator.toml |
+| `tests/faults/decim_short.patch` | the decimator's registers built one bit short (19 bits) | decim_top (all ones reads -262144), in signoff/modulator.toml |
+| `tests/faults/ota2_input_drain.patch` | xi1's drain entered as o1n, so both its fingers strap to the other first-stage output | LVS, in signoff/ota2.toml |
+| `tests/faults/comparator_latch_swap.patch` | drain and gate of one latch NMOS exchanged | LVS, in signoff/comparator.toml |
+
+chopper_straight_sndr is not caught: with the choppers wired straight,
+model_sndr still reads 72.31, 72.61, 72.09 and 72.07 dB at tt, ss_cold,
+ss_hot and ff_hot (`signoff sim signoff/modulator.toml model_sine` on a patched
+copy of e959cf1), so it stays listed in `signoff/pending`.
 
 ## Model records and plots
 
@@ -455,18 +545,20 @@ when one is missing.
 |---|---|
 | `make run` | the whole modulator at tt at +25% of full scale in the conversion mode: trim code, ones density, power and the model beside it |
 | `make test` | the project's own tests (the measurement scripts) |
-| `make layout` | draws OTA1 into `build/gds/ota1.gds` |
+| `make layout` | draws OTA1, OTA2 and the comparator into `build/gds/` |
 | `make layout-rules` | LU.b and wide-metal spacing measured on the drawing, failing on a broken rule |
-| `make layout-plot` | redraws `doc/ota1_layout.png` |
+| `make layout-plot` | redraws the three layout pictures in `doc/` |
 | `make signoff` | `signoff run signoff/modulator.toml`, every row at every corner |
 | `make comparator` | comparator decision delay at ss_cold |
 | `make crossings` | each block's shortest testbench at the corner crossings, then the whole modulator at ff, 1.08 V, 105 C |
 | `make sar` | the trim search testbench on the model (sar_bench) and its reset test (sar_reset) |
-| `make flow` | the stock OpenROAD flow on the whole logic (trim search and chop divider) into `build/flow`, with its DRC and slack figures |
+| `make decim` | the decimator testbench, the model's bitstreams through the whole logic (decim_bench) |
+| `make flow` | the stock OpenROAD flow on the whole logic (trim search, chop divider and decimator) into `build/flow`, with its DRC and slack figures |
 | `make model-seeds` | model_sine at the four corners, then its tones in both modes with a second seed set |
 | `make trimmed` | mod_dc25 in the trimmed mode at ss_cold, ss_hot and ff_hot, outside CI |
+| `make overload` | the whole modulator at 1.3 times full scale for 64 clocks, then +25%, at ss_cold and ff_hot, outside CI (mod_overload) |
 | `make model-records` | model_sine at tt, then the model's SNDR against input and its overload recovery, into `doc/model_records.csv` |
-| `make plots` | the model's spectrum, OTA1's gain and phase and its offset against trim code, from fresh runs, into `doc/` |
+| `make plots` | the model's spectrum, OTA1's gain and phase and its offset against trim code, from fresh runs, and the decimator's response, into `doc/` |
 | `make model-verilator` | the model built by Verilator, compared bit for bit with Icarus in both modes (also run by `make test`) |
 
 `.ci/run` installs pytest and the klayout module, runs `make test`, draws OTA1
@@ -511,11 +603,11 @@ in the first wave, about 8 minutes into the run.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one hand-written subcircuit per leaf block, plus integrator1, integrator2 and modulator |
-| `rtl/` | the logic: trim search, chop divider and the top that holds both |
-| `tb/` | the trim search testbench, its reset test, and the search on the model that trim_agree runs (Icarus) |
+| `rtl/` | the logic: trim search, chop divider, sinc3 decimator and the top that holds them |
+| `tb/` | the trim search and decimator testbenches, the reset test of the whole logic, and the search on the model that trim_agree runs (Icarus) |
 | `flow/` | the OpenROAD flow configuration, constraints and timing script of the logic |
 | `benches/` | plain ngspice decks named after the bench of each locked row, and the includes of the whole-modulator command benches |
-| `layout/` | the OTA1 layout script and its plot generator |
+| `layout/` | the layout scripts of OTA1, OTA2 and the comparator, and their plot generator |
 | `tools/` | the whole-modulator driver, measurement scripts, the crossings script, and their tests |
 | `tests/` | planted faults (`tests/faults`) and the crossings configuration (`tests/cases`) |
 | `signoff/` | both sign-off configurations, the copies of the locked limits and the open items |
@@ -530,9 +622,9 @@ model's parameters from the block decks, applies the DC trim rule of the OTA1
 trim testbenches (`benches/ota1_search.inc`) to bias, OTA1 and the trim DAC at
 operating points, then runs the whole-modulator transient (supply ramp, 32
 clocks of reset, 289 counted and settling clocks) with the code it found,
-counts the ones, and runs the model from the same release of RSTI. A
-transient that stops on a time step too small at chgtol 5e-14 runs again at
-1e-14 (design notes, Time step stops with the choppers). The
+counts the ones, and runs the model from the same release of RSTI. The
+transient keeps ngspice's chgtol of 1e-14 from start to end (design notes,
+Time step stops with the choppers). The
 first build carried an idle copy of bias, OTA1 and the trim DAC inside the
 transient for the trim rule (90 of 435 transistors); it is gone.
 
@@ -578,6 +670,21 @@ runs, whose speed drifted, still over the plan's 12, and the item stays in
 reltol 3e-4 from the same point stopped on a time step too small at all four
 corners there, and trapezoidal integration or abstol 1e-10 saved 3 to 6% in a
 short copy, so neither was taken.
+
+With the choppers in place the raised chgtol stopped now and then on a time
+step too small at a rising clock edge, and the bench then ran the whole
+transient again at 1e-14, which doubled its wall time. The decks now keep
+1e-14 throughout. Side by side on this machine at tt (mod_dc25, started
+together, load 5 to 6 on 8 cores, user time of `signoff sim`):
+
+| Deck | Result | CPU |
+|---|---|---|
+| e959cf1, chgtol 5e-14 after the release, a second run at 1e-14 after a stop | stopped at 109.4 us (node clk) after 28 CPU-min; the second run was ended by signoff's 60-minute limit of that revision | over 50 min |
+| 0150b20, chgtol 1e-14 throughout | 0.00 %FS, 305.74 uW, model difference 0, lag 0 | 42.8 min |
+
+Where the raised chgtol does not stop, it took about 0.75 of the CPU of the
+present deck, so the change costs about a third more there and saves the
+rerun where it stops. The benches' limit is now 120 minutes.
 
 CPU seconds of one run of the other testbenches on this machine (user time of
 `signoff sim` with one ngspice thread, from the first build, schematic OTA1);
