@@ -208,15 +208,14 @@ then toggle every 32 clocks.
 Electrical characteristics
 --------------------------
 
-Figures come from the CI runs recorded in the README, with ``signoff run
-signoff/modulator.toml``, in the conversion mode unless a row says trimmed.
-The whole-modulator figures at tt come from a run of the same decks at tt
-(README, Results). Minimum and maximum are taken over the four corners,
-and over the 16 fixed-seed mismatch samples where the row has them; typical
-is tt. Source names what was simulated: transistors means OTA1 from its
-extracted layout (capacitance only) with every other block as its
-transistor schematic, and model means the real-number model with
-parameters from block runs at the same corner. Noise figures of OTA1 are
+Figures come from the clean-clone CI run of revision 0150b20 recorded in the
+README, with ``signoff run signoff/modulator.toml``, in the conversion mode
+unless a row says trimmed. Minimum and maximum are taken over the four
+corners, and over the 16 fixed-seed mismatch samples where the row has them;
+typical is tt. Source names what was simulated: transistors means OTA1, OTA2
+and the comparator from their extracted layouts (capacitance only) with
+every other block as its transistor schematic, and model means the
+real-number model with parameters from block runs at the same corner. Noise figures of OTA1 are
 estimates from ``.noise``, because ngspice has no periodic noise analysis.
 
 .. list-table::
@@ -231,21 +230,21 @@ estimates from ``.noise``, because ngspice has no periodic noise analysis.
      - Bench
      - Source
    * - In-band SNDR, -6 dBFS, worst of five tones, conversion mode
-     - 72.34
+     - 72.42
      - 72.70
-     - 72.70
+     - 72.75
      - >= 72 dB
      - model_sine
      - model
    * - In-band SNDR, -6 dBFS, worst of five tones, trimmed mode
-     - 71.94
+     - 72.01
      - 72.43
-     - 72.48
+     - 72.55
      - reported, dB
      - model_sine
      - model
    * - Ones-density error, +25% of full scale, conversion mode
-     - 0.00
+     - -0.78
      - 0.00
      - 0.00
      - +-2 %FS
@@ -261,14 +260,14 @@ estimates from ``.noise``, because ngspice has no periodic noise analysis.
    * - Model minus transistor ones density, +25%
      - 0.00
      - 0.00
-     - 0.00
+     - +0.78
      - +-1.5 %FS
      - mod_dc25
      - model and transistors
    * - Supply power while converting
-     - 241.5
-     - 305.7
-     - 426.8
+     - 241.7
+     - 305.9
+     - 427.0
      - <= 500 uW at tt
      - mod_dc25
      - transistors
@@ -378,19 +377,19 @@ estimates from ``.noise``, because ngspice has no periodic noise analysis.
      - ota1_noise
      - extracted OTA1
    * - OTA2 DC gain
-     - 53.0
-     - 56.4
-     - 57.1
+     - 53.4
+     - 56.8
+     - 57.4
      - >= 46 dB
      - ota2_ac
-     - schematic
+     - extracted OTA2
    * - BS valid after CLK rises, 10 uV input
-     - 6.8
-     - 7.3
-     - 11.8
+     - 7.9
+     - 9.0
+     - 14.8
      - <= 40 ns
      - comparator
-     - schematic
+     - extracted comparator
    * - Non-overlap gap
      - 3.62
      - 3.62
@@ -674,7 +673,7 @@ The following figures miss their limits and are listed in
   the first 64 clocks after RSTI is released is not 0 at every corner. The
   first counted bit is decided while the integrators are reset, on residues
   of the last DAC charge that the model leaves out. The ones densities agree.
-- OTA1's flicker noise in the trimmed mode (2.5e-10 to 4.4e-10 V2 in band)
+- OTA1's flicker noise in the trimmed mode (2.5e-10 to 4.7e-10 V2 in band)
   and its sampled white noise (1.1e-10 to 1.5e-10 V2) exceed the project's
   own budgets of 0.7e-10 and 0.8e-10 V2. The conversion mode moves the
   flicker out of the band.
@@ -684,6 +683,5 @@ The following figures miss their limits and are listed in
 - OTA1's phase margin on the extracted layout is 51.4 deg at the crossing
   ff, 1.32 V, 0 C, bcs, +20 mV input common mode (55.8 deg on the
   schematic), under 55 deg. It is met at the four sign-off corners.
-- The trimmed mode's mod_dc25 at ss_hot, run once outside CI, stopped on a
-  time step too small, so it has no figure (README, Trimmed mode at the
-  other corners).
+- A whole-modulator transient takes about 43 to 47 CPU minutes, and CI
+  takes well over 30 minutes of wall time on 8 cores.

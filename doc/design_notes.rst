@@ -763,12 +763,14 @@ Overload recovery counted against a recovering stream
    the model settles to, and the model's own recovery is counted the same
    way beside it.
 
-A straight chopper passes model_sndr
+A straight chopper barely moves model_sndr
    A planted fault wires every crossed leg of both choppers straight. It
-   fails chop_suppression, but model_sndr still reads 72.31, 72.61, 72.09 and
-   72.07 dB at the four corners, because the trimmed mode's flicker costs only
-   0.3 to 0.5 dB in the model, and a straight chopper also drops the swap
-   noise. The fault stays, listed as a miss of model_sndr.
+   fails chop_suppression by a wide margin, but with OTA2 as a schematic
+   model_sndr still read 72.31, 72.61, 72.09 and 72.07 dB at the four
+   corners, because the trimmed mode's flicker costs only 0.3 to 0.5 dB in
+   the model, and a straight chopper also drops the swap noise. With OTA2
+   drawn the same patch reads 71.92 dB at ff_hot and fails the row there
+   alone (CI run of 0150b20), so the catch stands on 0.08 dB.
 
 Decimator
 ---------

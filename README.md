@@ -18,12 +18,12 @@ and CAL holds the choppers straight whatever CHOP does. The trim code has no
 effect on the conversion mode's offset, which a bench of its own holds
 within 1 mV.
 
-| Mode | CHOP | Worst of five -6 dBFS tones, model (model_sine, 2^20 clocks, OTA1 extracted) |
+| Mode | CHOP | Worst of five -6 dBFS tones, model (model_sine, 2^20 clocks, OTA1 and OTA2 extracted) |
 |---|---|---|
-| conversion | toggled every 32 clocks | 72.70 dB tt, 72.66 ss_cold, 72.61 ss_hot, 72.34 ff_hot |
-| trimmed | low | 72.43 dB tt, 72.48 ss_cold, 72.07 ss_hot, 71.94 ff_hot |
+| conversion | toggled every 32 clocks | 72.70 dB tt, 72.75 ss_cold, 72.55 ss_hot, 72.42 ff_hot |
+| trimmed | low | 72.43 dB tt, 72.55 ss_cold, 72.11 ss_hot, 72.01 ff_hot |
 
-These come from `make model-seeds` on this revision (first seed set); the
+These come from the clean-clone CI run of 0150b20 (first seed set); the
 specification's 72 dB row is judged in the conversion mode.
 
 The first integrator's OTA is pseudo-differential: its tail-less NMOS input
@@ -86,25 +86,19 @@ release of RSTI with its noise off:
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Ones-density error at +25% of full scale (mod_dc25) | within +-2 %FS | 0.00 | 0.00 | 0.00 | 0.00 |
+| Ones-density error at +25% of full scale (mod_dc25) | within +-2 %FS | 0.00 | -0.78 | -0.78 | 0.00 |
 | Ones-density error at -50% of full scale, trimmed (mod_dcm50) | within +-2 %FS | +0.78 | | | |
-| Supply power while converting (mod_dc25) | at most 500 uW at tt | 305.7 | 241.5 | 282.1 | 426.8 |
-| Model minus transistor ones density (mod_dc25) | within +-1.5 %FS | 0.00 | 0.00 | 0.00 | 0.00 |
-| Lag of the best match over the first 64 clocks (mod_dc25) | 0 | 0 | 3 | 0 | 2 |
-| Clocks from the release until the first differing bit (mod_dc25) | | 79 | 0 | 23 | 0 |
-| Transient runs, a second at chgtol 1e-14 after a stop (mod_dc25) | | 2 | 1 | 1 | 1 |
+| Supply power while converting (mod_dc25) | at most 500 uW at tt | 305.9 | 241.7 | 282.3 | 427.0 |
+| Model minus transistor ones density (mod_dc25) | within +-1.5 %FS | 0.00 | +0.78 | +0.78 | 0.00 |
+| Lag of the best match over the first 64 clocks (mod_dc25) | 0 | two lags tie | 0 | 0 | 2 |
+| Clocks from the release until the first differing bit (mod_dc25) | | 0 | 23 | 23 | 0 |
 
-One count in 256 is 0.78 %FS. The ss_cold, ss_hot and ff_hot columns come
-from the CI run of revision 05b7647, whose first run of each transient is the
-same deck as this revision's; at tt that run stopped on a time step too small
-in both modes, and this revision runs such a transient again at chgtol 1e-14,
-so the tt figures come from `signoff sim signoff/modulator.toml mod_dc25
-mod_dcm50 --corner tt` on this revision's benches with the tolerance set to
-1e-14 from the start, which is the deck of that second run (mod_dcm50 at tt
-gives +0.78 %FS, 65 ones, 305.7 uW). The lag row is missed and listed: the first
-counted bit is decided while both integrators are shorted, on a residue of
-the last DAC charge that the model leaves out (design notes, Early split of
-the bitstreams at ss_cold), and the ones densities still agree.
+One count in 256 is 0.78 %FS. The lag row is missed and listed: at tt two
+lags match equally well, so the bench prints none, and at ff_hot the best lag
+is 2. The first counted bit is decided while both integrators are shorted, on
+a residue of the last DAC charge that the model leaves out (design notes,
+Early split of the bitstreams at ss_cold), and the ones densities still
+agree.
 
 First OTA, extracted, with its choppers (rows with samples give the range
 over 16 fixed-seed mismatch samples, or the worst sample). ota1_ac takes
@@ -155,13 +149,13 @@ Ci1, Cs1 and the input capacitance simulated at that corner
 noise rows are missed and listed in `signoff/pending`; the conversion mode
 moves the flicker out of the band.
 
-Second OTA, bias and clocking (schematic):
+Second OTA and comparator (extracted), bias and clocking (schematic):
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| OTA2 DC gain (ota2_ac) | at least 46 dB | 56.4 | 54.5 | 53.0 | 57.1 |
-| OTA2 phase margin (ota2_ac) | at least 55 deg | 80.1 | 82.7 | 80.4 | 77.5 |
-| OTA2 CMFB phase margin (ota2_cmfb) | at least 45 deg | 72.8 | 76.1 | 77.0 | 70.2 |
+| OTA2 DC gain (ota2_ac) | at least 46 dB | 56.8 | 54.9 | 53.4 | 57.4 |
+| OTA2 phase margin (ota2_ac) | at least 55 deg | 78.6 | 81.4 | 79.1 | 75.8 |
+| OTA2 CMFB phase margin (ota2_cmfb) | at least 45 deg | 70.4 | 73.8 | 74.9 | 67.9 |
 | Bias settling after a 10 ns ramp (bias_startup) | at most 5 us | 0.77 | 1.05 | 1.02 | 0.76 |
 | Bias settling after a 100 us ramp (bias_startup) | at most 5 us | 0 | 0 | 0 | 0 |
 | Non-overlap gaps (nonoverlap) | 2 to 8 ns | 3.62 | 4.61 | 5.84 | 3.66 |
@@ -172,17 +166,17 @@ Second OTA, bias and clocking (schematic):
 | Last chop phase change ahead of p1e falling (nonoverlap) | at least 20 ns | 187.6 | 185.4 | 182.8 | 187.6 |
 | Chop phase edge into 150 fF (nonoverlap) | at most 3 ns | 0.57 | 0.79 | 0.83 | 0.47 |
 | Chop phases held straight while CAL is high (nonoverlap) | at least 90% of VDD | 100 | 100 | 100 | 100 |
-| BS valid after CLK rises, 10 uV input (comparator) | at most 40 ns | 7.3 | 10.6 | 11.8 | 6.8 |
+| BS valid after CLK rises, 10 uV input (comparator) | at most 40 ns | 8.97 | 14.38 | 14.79 | 7.91 |
 
 Behavioural model and trim search:
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| In-band SNDR, -6 dBFS, worst of five tones, conversion mode (model_sine, model) | at least 72 dB | 72.70 | 72.66 | 72.61 | 72.34 |
-| The same in the trimmed mode, printed beside it (model_sine, model) | | 72.43 | 72.48 | 72.07 | 71.94 |
+| In-band SNDR, -6 dBFS, worst of five tones, conversion mode (model_sine, model) | at least 72 dB | 72.70 | 72.75 | 72.55 | 72.42 |
+| The same in the trimmed mode, printed beside it (model_sine, model) | | 72.43 | 72.55 | 72.11 | 72.01 |
 | Search code less DC rule code, 16 samples (trim_agree) | 0 | 0 | 0 | 0 | 0 |
 | The same with CHOP left toggling through the search (trim_agree) | 0 | 0 | 0 | 0 | 0 |
-| Search codes that differ with noise and OTA2 offset on, of 16 (trim_agree) | reported | 0 | 1 | 1 | 0 |
+| Search codes that differ with noise and OTA2 offset on, of 16 (trim_agree) | reported | 0 | 2 | 1 | 0 |
 
 model_sine runs the model on 2^20-clock records, one a tone, with kT/C noise
 at the corner's temperature, OTA1's white noise once per clock and its
@@ -201,10 +195,10 @@ The logic, from one run (no corner bears on it):
 |---|---|---|
 | Testbench cases and failures (sar_bench) | at least 10, no failure | 20, 0 |
 | Unknown outputs after reset (sar_reset) | 0 | 0 |
-| Routed DRC violations, density rules apart (sar_flow) | 0 | 0 (15 density markers) |
+| Routed DRC violations of the whole logic, density rules apart (sar_flow) | 0 | 0 (14 density markers) |
 | On-chip variation derate (sar_flow) | at least 5% | 5% |
-| Setup and hold slack, slow Liberty (sar_flow) | at least 0 | 194.0 ns, 0.508 ns |
-| Setup and hold slack, fast Liberty (sar_flow) | at least 0 | 194.6 ns, 0.086 ns |
+| Setup and hold slack, slow Liberty (sar_flow) | at least 0 | 193.5 ns, 0.503 ns |
+| Setup and hold slack, fast Liberty (sar_flow) | at least 0 | 194.4 ns, 0.089 ns |
 | Decimator testbench cases and failures (decim_bench) | at least 18, no failure | 18, 0 |
 | Words of an all-ones and an all-zeros stream (decim_bench) | exactly +262144, -262144 | +262144, -262144 |
 | Words until a half-scale step settles within 256 LSB (decim_bench) | at most 3 | 3 |
@@ -223,19 +217,16 @@ above the bitstream because the filter's droop near 20 kHz removes more
 shaped noise than aliasing adds; a filter one order short reads 14 dB below.
 
 The trimmed mode's mod_dc25 at the other corners runs outside CI with
-`make trimmed`. It was run on this session's benches before their last two
-changes (the 50 fF on the digital pins and the second run at chgtol 1e-14),
-and once more with the pins loaded but without the second run:
+`make trimmed`. It was run once with the transient at chgtol 1e-14
+throughout, OTA1 drawn and OTA2 and the comparator as schematics (the
+benches of 0150b20 before the two blocks got their layout keys):
 
-| Run (`make trimmed`, OTA1 extracted) | ss_cold | ss_hot | ff_hot |
+| Figure, trimmed mode (mod_dc25_trimmed) | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|
-| pins unloaded, chgtol 5e-14 (2faec9a to 5d9d945) | 0.00 %FS, 241.5 uW | stopped at 69.9 us, time step too small | -0.78 %FS, 426.8 uW |
-| the same with 30 fF on the clock pin alone | | 0.00 %FS, 282.1 uW | |
-| every digital pin at 50 fF, chgtol 5e-14 (05b7647) | stopped at 50.0 us | not finished | stopped at 33.4 us |
-
-The target has not been run with the second run at 1e-14 that the bench now
-makes after such a stop, so the trimmed mode's figures at these three corners
-on the present benches are not recorded.
+| Ones-density error at +25% of full scale | 0.00 %FS | 0.00 %FS | -0.78 %FS |
+| Supply power | 241.5 uW | 282.1 uW | 426.7 uW |
+| Model minus transistor ones density | 0.00 | 0.00 | +0.78 |
+| Lag of the best match, first differing clock | 3, 0 | 0, 23 | 2, 0 |
 
 ## Overload
 
@@ -286,15 +277,18 @@ same tones again with seeds 6 to 10 from the parameters that run wrote
 |---|---|---|---|---|---|
 | before the chopper (053d2a2 with this revision's spectrum and model scripts), trimmed | 1 to 5 | 72.32 | 72.68 | 72.09 | 72.06 |
 | before the chopper, trimmed | 6 to 10 | 72.47 | 72.48 | 71.97 | 72.14 |
-| this revision, conversion (row model_sndr) | 1 to 5 | 72.70 | 72.66 | 72.61 | 72.34 |
-| this revision, conversion | 6 to 10 | 72.71 | 72.77 | 72.66 | 72.47 |
-| this revision, trimmed (printed beside the row) | 1 to 5 | 72.43 | 72.48 | 72.07 | 71.94 |
-| this revision, trimmed | 6 to 10 | 72.41 | 72.59 | 72.12 | 71.88 |
+| e959cf1, OTA2 as schematic, conversion | 1 to 5 | 72.70 | 72.66 | 72.61 | 72.34 |
+| e959cf1, OTA2 as schematic, conversion | 6 to 10 | 72.71 | 72.77 | 72.66 | 72.47 |
+| e959cf1, OTA2 as schematic, trimmed | 1 to 5 | 72.43 | 72.48 | 72.07 | 71.94 |
+| e959cf1, OTA2 as schematic, trimmed | 6 to 10 | 72.41 | 72.59 | 72.12 | 71.88 |
+| 0150b20, OTA2 drawn, conversion (row model_sndr, CI) | 1 to 5 | 72.70 | 72.75 | 72.55 | 72.42 |
+| 0150b20, OTA2 drawn, trimmed (CI) | 1 to 5 | 72.43 | 72.55 | 72.11 | 72.01 |
 
 Before the chopper the trimmed modulator met 72 dB with one seed set and
 missed it with the other at ss_hot, so the row could not be held in that
 mode. In the conversion mode the worst corner, ff_hot, keeps 0.34 dB or more
-over the row with both seed sets. The trimmed mode reads 0.12 and 0.26 dB
+over the row with both seed sets, and 0.42 dB with OTA2 drawn; the second
+seed set was not run on the drawn OTA2. The trimmed mode reads 0.12 and 0.26 dB
 lower at ff_hot than before the chopper; the cause was not separated.
 
 ## Layout
@@ -394,10 +388,13 @@ Planted faults, each a patch that signoff applies to a copy:
 | `tests/faults/ota2_input_drain.patch` | xi1's drain entered as o1n, so both its fingers strap to the other first-stage output | LVS, in signoff/ota2.toml |
 | `tests/faults/comparator_latch_swap.patch` | drain and gate of one latch NMOS exchanged | LVS, in signoff/comparator.toml |
 
-chopper_straight_sndr is not caught: with the choppers wired straight,
-model_sndr still reads 72.31, 72.61, 72.09 and 72.07 dB at tt, ss_cold,
-ss_hot and ff_hot (`signoff sim signoff/modulator.toml model_sine` on a patched
-copy of e959cf1), so it stays listed in `signoff/pending`.
+The straight chopper's catch by model_sndr is narrow: in the CI run of 0150b20
+the patched copy read 72.43, 72.64, 72.06 and 71.92 dB at tt, ss_cold, ss_hot
+and ff_hot, under the row at ff_hot alone. With OTA2 still a schematic it read
+72.31, 72.61, 72.09 and 72.07 dB and was not caught (`signoff sim
+signoff/modulator.toml model_sine` on a patched copy of e959cf1), because the
+trimmed mode's flicker costs only 0.3 to 0.5 dB in the model. chop_suppression
+catches the same patch with a wide margin.
 
 ## Model records and plots
 
@@ -568,22 +565,27 @@ core count, the wall time and the CPU total. `signoff/modulator.toml` holds
 every locked row and the project's own rows; `signoff/ota1.toml` signs the
 drawn OTA1 off alone, with DRC, LVS and its extracted phase margin.
 
-CI time, before and after the chopped first stage, on this machine (8
-cores; `.ci/run` prints the wall time and the CPU total of its children):
+CI time on this machine (8 cores; `.ci/run` prints the wall time and the CPU
+total of its children):
 
 | Revision | What runs | Wall | CPU |
 |---|---|---|---|
-| 053d2a2, before | five transients, model_agree sharing mod_dc25's; 2^16-clock model records | 2484 s | 175.8 min |
-| 24eb16c, after | five transients in mod_dc25 and mod_dcm50 with the model beside them; chop_offset; 2^20-clock records in two modes; three chopper faults | not finished when this was written | |
+| 053d2a2, before the chopper | five transients, model_agree sharing mod_dc25's; 2^16-clock model records | 2484 s | 175.8 min |
+| e959cf1, the chopper | five transients at chgtol 5e-14 with a second run after a stop; chop_offset; 2^20-clock records in two modes; three chopper faults | 5384 s (machine of the CI record) | 307.9 min |
+| 0150b20, drawn OTA2 and comparator, decimator | five transients at 1e-14 throughout, four configurations, eight faults in the modulator's | 6274 s | 454.0 min |
 
-The run before was started with `nice -n 10` while other simulations of this
-session shared the machine (load 8 to 12), so its wall time is long; its CPU
-total is the figure to compare. The last landing's run of the same decks,
-on the machine of that session, took 1585 s and 164.5 CPU minutes.
-The five whole-modulator transients set the wall time. signoff fills its
-slots in row order, and the transients' rows follow the mismatch rows, so
-`.ci/run` gives signoff two slots more than cores, which lets all five start
-in the first wave, about 8 minutes into the run.
+The run of 053d2a2 was started with `nice -n 10` while other simulations of
+this session shared the machine (load 8 to 12), so its wall time is long.
+The run of 0150b20 shared the machine with three trimmed-mode transients
+for its first hour and with a second CI run for its last hour and a quarter
+(load 13 to 17), so neither its wall time nor its CPU total is a clean
+figure; its five transients took 47 CPU-min each, its spec check 4723 s and
+its faults 1530 s. CI runs the tests beside sign-off, and the five
+whole-modulator transients, which signoff starts about 20 minutes into the
+run, and then the faults set the wall time. signoff fills its slots in row
+order, and the transients' rows follow the mismatch rows, so `.ci/run` gives
+signoff two slots more than cores, which lets all five start in the first
+wave.
 
 ## Conventions
 
@@ -658,15 +660,13 @@ rows are not shortened.
 
 ngspice's statistics show that device evaluation takes 90% of a run, and
 that most steps fall within a few nanoseconds of the clock edges, where the
-small switching devices' charges lie under chgtol. From 100 ns after the
-release of RSTI the decks raise chgtol from 1e-14 to 5e-14. Run side by side
-with the deck before it at tt, ss_cold, ss_hot and ff_hot (mod_dc25), at tt
-(mod_dcm50) and at the crossing ff, 1.08 V, 105 C, it gave the same
-bitstream over all 289 clocks and the same power within 0.02%, at 0.70 to
-0.78 of the CPU (design notes, Transient CPU time). A run now takes 15 to
-19 CPU minutes on this machine and 17 to 24 on the machine of the last CI
-runs, whose speed drifted, still over the plan's 12, and the item stays in
-`signoff/pending`.
+small switching devices' charges lie under chgtol. Before the choppers the
+decks raised chgtol from 1e-14 to 5e-14 from 100 ns after the release of
+RSTI. Run side by side with the deck before it at tt, ss_cold, ss_hot and
+ff_hot (mod_dc25), at tt (mod_dcm50) and at the crossing ff, 1.08 V, 105 C,
+that gave the same bitstream over all 289 clocks and the same power within
+0.02%, at 0.70 to 0.78 of the CPU (design notes, Transient CPU time), and a
+run took 15 to 19 CPU minutes on this machine.
 reltol 3e-4 from the same point stopped on a time step too small at all four
 corners there, and trapezoidal integration or abstol 1e-10 saved 3 to 6% in a
 short copy, so neither was taken.
@@ -680,11 +680,14 @@ together, load 5 to 6 on 8 cores, user time of `signoff sim`):
 | Deck | Result | CPU |
 |---|---|---|
 | e959cf1, chgtol 5e-14 after the release, a second run at 1e-14 after a stop | stopped at 109.4 us (node clk) after 28 CPU-min; the second run was ended by signoff's 60-minute limit of that revision | over 50 min |
-| 0150b20, chgtol 1e-14 throughout | 0.00 %FS, 305.74 uW, model difference 0, lag 0 | 42.8 min |
+| the deck of 0150b20, chgtol 1e-14 throughout, OTA2 and the comparator as schematics | 0.00 %FS, 305.74 uW, model difference 0, lag 0 | 42.8 min |
 
 Where the raised chgtol does not stop, it took about 0.75 of the CPU of the
 present deck, so the change costs about a third more there and saves the
-rerun where it stops. The benches' limit is now 120 minutes.
+rerun where it stops. The benches' limit is now 120 minutes. With the drawn
+OTA2 and comparator the five transients of the CI run of 0150b20 took about
+47 CPU-min each, against the plan's 12, and the item stays in
+`signoff/pending`.
 
 CPU seconds of one run of the other testbenches on this machine (user time of
 `signoff sim` with one ngspice thread, from the first build, schematic OTA1);
