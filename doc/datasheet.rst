@@ -240,7 +240,7 @@ estimates from ``.noise``, because ngspice has no periodic noise analysis.
      - 72.01
      - 72.43
      - 72.55
-     - reported, dB
+     - reported, 72 dB not held
      - model_sine
      - model
    * - Ones-density error, +25% of full scale, conversion mode
@@ -564,7 +564,9 @@ Tester sequence
    * - 4
      - Read TRIM[5:0] once done is high; CAL and RSTI are then low. CHOP
        stays low for 32 more clocks, and the macro then converts in the
-       conversion mode. Keep CHOP low to convert in the trimmed mode.
+       conversion mode. Keep CHOP low to convert in the trimmed mode, whose
+       in-band SNDR sits at 72 dB and does not hold the specification's row
+       at every corner.
      -
    * - 5
      - After any stop of CLK, repeat from step 2.
@@ -662,8 +664,9 @@ bias, the trim DAC, the non-overlap generator and the switches are not drawn.
 Unmet figures
 -------------
 
-The following figures miss their limits and are listed in
-``signoff/pending``.
+The following figures miss their limits. Each is listed in
+``signoff/pending`` except the trimmed mode's SNDR, because the
+specification's SNDR row is judged in the conversion mode.
 
 - OTA1's CMRR at 100 kHz is 39.6 dB in one of 16 mismatch samples at tt on
   the extracted layout, under 40 dB; over 64 samples three fall below 40 dB
@@ -685,3 +688,8 @@ The following figures miss their limits and are listed in
   schematic), under 55 deg. It is met at the four sign-off corners.
 - A whole-modulator transient takes about 43 to 47 CPU minutes, and CI
   takes well over 30 minutes of wall time on 8 cores.
+- The trimmed mode does not hold 72 dB of in-band SNDR at every corner.
+  Its worst tone reads 71.88 dB at ff_hot in the model with seeds 6 to 10,
+  OTA1 extracted and OTA2 as schematic (``make model-seeds`` on e959cf1).
+  The conversion mode holds the row, 72.42 dB worst at ff_hot in the model
+  (model_sine, clean-clone CI run of 0150b20).

@@ -380,4 +380,10 @@ yet, and the item is listed in ``signoff/pending``.
      - decim_bench; the planted 19-bit fault decim_short
      - built: +262144 and -262144 exactly, recovery in 3 words; the 19-bit
        build reads -262144 for all ones and fails decim_top
-
+   * - R38
+     - The datasheet offered the trimmed mode for conversion with 72.01 dB
+       SNDR under a "reported" limit, which reads as a pass.
+     - moderate
+     - The datasheet and README say that the mode does not hold 72 dB.
+     - make model-seeds
+     - built

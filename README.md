@@ -24,7 +24,8 @@ within 1 mV.
 | trimmed | low | 72.43 dB tt, 72.55 ss_cold, 72.11 ss_hot, 72.01 ff_hot |
 
 These come from the clean-clone CI run of 0150b20 (first seed set); the
-specification's 72 dB row is judged in the conversion mode.
+specification's 72 dB row is judged in the conversion mode, and the trimmed
+mode does not hold it at every corner.
 
 The first integrator's OTA is pseudo-differential: its tail-less NMOS input
 pair drives the first-stage outputs directly, a half-size replica pair senses
