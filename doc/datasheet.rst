@@ -691,5 +691,4 @@ specification's SNDR row is judged in the conversion mode.
 - The trimmed mode does not hold 72 dB of in-band SNDR at every corner.
   Its worst tone reads 71.88 dB at ff_hot in the model with seeds 6 to 10,
   OTA1 extracted and OTA2 as schematic (``make model-seeds`` on e959cf1).
-  The conversion mode holds the row, 72.42 dB worst at ff_hot in the model
-  (model_sine, clean-clone CI run of 0150b20).
+  The conversion mode holds the row (electrical characteristics above).
